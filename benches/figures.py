@@ -1,0 +1,135 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+from measure import CLOCK_PERIOD, MeasureError  # noqa: E402
+
+SETTLE_BAND = 0.02
+FINAL_PERIODS = 10
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def show(name, value):
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}")
+
+
+def final_level(time, vout):
+    start, stop = measure.whole_periods(time[-1] - FINAL_PERIODS * CLOCK_PERIOD, time[-1])
+    return measure.interval_mean(time, vout, start, stop)
+
+
+# BENCHES
+
+def startup(args):
+    data = measure.read_wrdata(run_folder() / "startup.txt", ["v(vout)"])
+    time, vout = data["time"], data["v(vout)"]
+    final = final_level(time, vout)
+    ends, average = measure.clock_average(time, vout)
+    show("vout_v", final)
+    show("settle_us", 1e6 * measure.settle_time(ends, average, final, SETTLE_BAND, args.enable))
+    show("peak_v", float(vout[time >= args.enable].max()))
+
+
+def load_step(args):
+    data = measure.read_wrdata(run_folder() / "load_step.txt", ["v(vout)"])
+    time, vout = data["time"], data["v(vout)"]
+    start, stop = measure.whole_periods(args.step - FINAL_PERIODS * CLOCK_PERIOD, args.step)
+    before = measure.interval_mean(time, vout, start, stop)
+    final = final_level(time, vout)
+    depth, lowest = measure.droop(time, vout, args.step, before)
+    ends, average = measure.clock_average(time, vout)
+    height, count = measure.overshoot(ends, average, final, lowest)
+    show("droop_mv", 1e3 * depth)
+    show("settle_pct", 100 * abs(final - before) / before)
+    show("overshoot_mv", 1e3 * height)
+    show("overshoots", count)
+
+
+def steady(args):
+    names = ["v(vout)", "i(vdd)", "i(vdd18)", "v(vdd)", "v(vdd18)"]
+    data = measure.read_wrdata(run_folder() / "steady.txt", names)
+    time, vout = data["time"], data["v(vout)"]
+    start, stop = measure.whole_periods(args.start, time[-1])
+    output = vout * args.load
+    drawn = -data["v(vdd)"] * data["i(vdd)"] - data["v(vdd18)"] * data["i(vdd18)"]
+    show("eff_pct", 100 * measure.efficiency(time, output, drawn, start, stop))
+    show("ripple_mv", 1e3 * measure.peak_to_peak(time, vout, start, stop))
+
+
+def supply_current(args, file_name):
+    names = ["i(vdd)", "i(vdd18)"]
+    data = measure.read_wrdata(run_folder() / file_name, names)
+    time = data["time"]
+    start, stop = measure.whole_periods(args.start, time[-1])
+    drawn = -(data["i(vdd)"] + data["i(vdd18)"])
+    return measure.interval_mean(time, drawn, start, stop)
+
+
+def no_load(args):
+    show("idd_ma", 1e3 * supply_current(args, "no_load.txt"))
+
+
+def power_down(args):
+    show("idd_ua", 1e6 * supply_current(args, "power_down.txt"))
+
+
+def outer_step(args):
+    data = measure.read_wrdata(run_folder() / "outer_step.txt", ["v(vout)"])
+    time, vout = data["time"], data["v(vout)"]
+    start, stop = measure.whole_periods(args.step - FINAL_PERIODS * CLOCK_PERIOD, args.step)
+    before = measure.interval_mean(time, vout, start, stop)
+    final = final_level(time, vout)
+    if final - before <= 0:
+        raise MeasureError("the output did not follow the reference step up")
+    ends, average = measure.clock_average(time, vout)
+    height, _ = measure.overshoot(ends, average, final, args.step)
+    show("overshoot_pct", 100 * height / (final - before))
+
+
+def bias_start(args):
+    data = measure.read_wrdata(run_folder() / "bias_start.txt", ["i(vmeter)"])
+    time, current = data["time"], data["i(vmeter)"]
+    final = measure.interval_mean(time, current, time[-1] - args.window, time[-1])
+    if final <= 0:
+        raise MeasureError("the bias gives no current")
+    show("start_us", 1e6 * measure.settle_time(time, current, final, 0.1, args.enable))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    sub = parser.add_subparsers(dest="bench", required=True)
+    sub.add_parser("startup").add_argument("--enable", type=float, required=True)
+    sub.add_parser("load_step").add_argument("--step", type=float, required=True)
+    for name in ("steady", "no_load", "power_down"):
+        command = sub.add_parser(name)
+        command.add_argument("--start", type=float, required=True)
+        if name == "steady":
+            command.add_argument("--load", type=float, required=True)
+    sub.add_parser("outer_step").add_argument("--step", type=float, required=True)
+    command = sub.add_parser("bias_start")
+    command.add_argument("--enable", type=float, required=True)
+    command.add_argument("--window", type=float, required=True)
+    args = parser.parse_args()
+    try:
+        globals()[args.bench](args)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,78 @@
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+from measure import MeasureError
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# ngspice reports some failures only in its log and still exits with 0
+FAILURE = re.compile(r"(^|\s)(error|fatal|aborted|singular matrix|timestep too small)", re.IGNORECASE)
+HARMLESS = re.compile(r"warning|no such vector as 'alli|^\s*$", re.IGNORECASE)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def run(deck, name, folder, timeout=1800):
+    """Run one ngspice deck in folder and return its log; any error fails."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", str(path)],
+            cwd=folder,
+            capture_output=True,
+            text=True,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise MeasureError(f"{name}: ngspice ran past {timeout} s") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    log = result.stdout + result.stderr + f"\nchild CPU seconds = {cpu:.3f}\n"
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited with {result.returncode}")
+    for line in log.splitlines():
+        if FAILURE.search(line) and not HARMLESS.search(line):
+            raise MeasureError(f"{name}: {line.strip()}")
+    return log
+
+
+def results(log, name):
+    """Values echoed by a deck as 'result key=value ...' lines."""
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("result "):
+            for item in line.split()[1:]:
+                key, _, value = item.partition("=")
+                try:
+                    found[key] = float(value)
+                except ValueError as error:
+                    raise MeasureError(f"{name}: {item} is not a number") from error
+    if not found:
+        raise MeasureError(f"{name}: no result line")
+    return found
+
+
+def cpu_seconds(log):
+    match = re.findall(r"^child CPU seconds = ([0-9.]+)$", log, re.MULTILINE)
+    if not match:
+        raise MeasureError("no CPU time in the log")
+    return float(match[-1])

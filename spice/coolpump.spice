@@ -1,0 +1,48 @@
+* coolpump top level
+
+.subckt coolpump VDD VDD18 VSS VOUT VREF CLK EN TEST TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
++ CMP_CLK CMP_OUT
+
+* INPUT LEVEL SHIFTERS
+xshift_en EN VDD18 VDD VSS ENV ENVB level_up
+xshift_test TEST VDD18 VDD VSS TESTV TESTVB level_up
+xshift_clk CLK VDD18 VDD VSS CLKV CLKVB level_up
+xshift_cmp CMP_CLK VDD18 VDD VSS CMP_CLKV CMP_CLKVB level_up
+
+* BIAS AND SOFT START
+xbias VDD VSS ENV ENVB IB_LDO IB_OTA bias
+xsoft VDD VSS CLKV ENV TESTV SS PRESET soft_start
+
+* REGULATION LOOP
+xamp VDD VSS IB_OTA ENV ENVB TESTV TESTVB PRESET VREF SS VFB VREF_LDO PRE outer_amp
+xldo VDD VSS IB_LDO ENV ENVB TESTV VREF VREF_LDO VIN ldo
+xdiv VOUT VSS VDD18 TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VFB divider
+
+* PUMP
+xclock VIN VSS CLKV ENV TESTV PH1 PH2 clock_gen
+xpump VIN PH1 PH2 VOUT VSS pump_core
+xload VOUT VSS load_cap
+
+* TRIM COMPARATOR
+xcmp VDD VSS CMP_CLKV PRE VREF CMP_HIGH CMP_LOW comparator
+xshift_out CMP_HIGH VDD18 VSS CMP_OUT level_down
+
+* ESTIMATED WIRE LOADS
+* Long nets across the macro, from the floorplan of the area budget
+* (about 700 x 700 um), at 0.15 fF/um for metal 2 to metal 4 routing.
+cw_vin VIN VSS 150f
+cw_ph1 PH1 VSS 120f
+cw_ph2 PH2 VSS 120f
+cw_vout VOUT VSS 100f
+cw_vfb VFB VSS 40f
+cw_vref_ldo VREF_LDO VSS 60f
+cw_vref VREF VSS 60f
+cw_clkv CLKV VSS 90f
+cw_env ENV VSS 100f
+cw_envb ENVB VSS 100f
+cw_testv TESTV VSS 100f
+cw_pre PRE VSS 30f
+cw_ss SS VSS 40f
+cw_preset PRESET VSS 40f
+
+.ends coolpump
