@@ -11,9 +11,24 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test signoff divider_ac clean
+.PHONY: all setup netlists run test unit signoff divider_ac clean
+
+PYTHON ?= python3
+COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
+# the typical model set, as signoff loads it
+TT_MODELS := continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice \
+	continuous/parameters_cap_nom.spice continuous/models_global.spice \
+	continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice \
+	continuous/models_resistors.spice continuous/models_capacitors.spice corners/tt.spice \
+	corners/tt/specialized_cells.spice rescap/res_typical__cap_typical.spice \
+	rescap/res_typical__cap_typical__lin.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+STARTUP_RUN := $(BUILD)/signoff/coolpump.sim.startup/spec/startup/typical
 
 all: netlists
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 netlists: $(NETLISTS)
 
@@ -24,6 +39,26 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | $(XSCHEM_HOME)/.xschem
 
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
+
+# supply from enable at typical, its figures and doc/startup.png
+run: setup netlists
+	signoff sim signoff/coolpump.toml startup --corner typical
+	$(PYTHON) benches/plot_startup.py $(STARTUP_RUN)/startup.txt doc/startup.png
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+# unit tests, then every configuration whole; only SIGNOFF PASS on the last
+# line is a sign-off
+test: unit netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+divider_ac: netlists
+	mkdir -p $(BUILD)/divider_ac
+	printf '%s\n' $(foreach f,$(TT_MODELS),'.include $(COMBINED)/$(f)') > $(BUILD)/divider_ac/models.spice
+	printf '%s\n' 'set num_threads=1' 'set ngbehavior=hsa' 'set ng_nomodcheck' > $(BUILD)/divider_ac/.spiceinit
+	cd $(BUILD)/divider_ac && ngspice -b $(abspath benches/divider_ac.sp) > divider_ac.log
+	grep -E 'v\(vfb\)|flat_|phase_' $(BUILD)/divider_ac/divider_ac.log
 
 clean:
 	rm -rf $(BUILD)

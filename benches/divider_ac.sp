@@ -1,6 +1,7 @@
 divider ratio and phase, code 16, to 2 MHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/xschem/divider.spice
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include models.spice
+.include ../xschem/divider.spice
 .param vdd18=1.8
 vdd18 vdd18 0 {vdd18}
 vout vout 0 dc 10 ac 1
@@ -24,6 +25,6 @@ meas ac flat_max_db max ratio_db
 meas ac flat_min_db min ratio_db
 meas ac phase_max_deg max phase
 meas ac phase_min_deg min phase
-wrdata build/divider_ac.txt ratio phase
+wrdata divider_ac.txt ratio phase
 .endc
 .end

@@ -109,6 +109,41 @@ def bias_start(args):
     show("start_us", 1e6 * measure.settle_time(time, current, final, 0.1, args.enable))
 
 
+def pump_alone(args):
+    names = ["v(vout)", "v(ph1)", "v(ph2)", "i(vph1)", "i(vph2)", "i(vpump_in)", "i(vout_meter)"]
+    data = measure.read_wrdata(run_folder() / "pump_alone.txt", names)
+    time, vout = data["time"], data["v(vout)"]
+    frequency = 1 / CLOCK_PERIOD
+    before = measure.whole_periods(args.step - 40 * CLOCK_PERIOD, args.step)
+    after = measure.whole_periods(time[-1] - 40 * CLOCK_PERIOD, time[-1])
+
+    level = measure.interval_mean(time, vout, *before)
+    output = measure.interval_mean(time, data["i(vout_meter)"], *before)
+    stepped = measure.interval_mean(time, vout, *after)
+    stepped_output = measure.interval_mean(time, data["i(vout_meter)"], *after)
+    expected = (args.stages + 1) * args.vin - args.stages * output / (2 * frequency * args.ceff)
+    resistance = (level - stepped) / (stepped_output - output)
+
+    drawn = (
+        -args.vin * data["i(vpump_in)"]
+        + data["v(ph1)"] * data["i(vph1)"]
+        + data["v(ph2)"] * data["i(vph2)"]
+    )
+    power = measure.interval_mean(time, drawn, *before)
+    stray = (power - (args.stages + 1) * args.vin * output) / (args.vin ** 2 * frequency)
+    skew = measure.phase_skew(time, data["v(ph1)"], data["v(ph2)"], args.vin / 2, before[0])
+
+    show("error_pct", 100 * abs(level - expected) / expected)
+    show("vout_v", level)
+    show("expected_v", expected)
+    show("output_ua", 1e6 * output)
+    show("rout_kohm", resistance / 1e3)
+    show("rout_ideal_kohm", args.stages / (2 * frequency * args.ceff) / 1e3)
+    show("stray_pf", 1e12 * stray)
+    show("stray_pct", 100 * stray / args.pumping)
+    show("phase_skew_ns", 1e9 * skew)
+
+
 def main():
     parser = argparse.ArgumentParser()
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -120,6 +155,10 @@ def main():
         if name == "steady":
             command.add_argument("--load", type=float, required=True)
     sub.add_parser("outer_step").add_argument("--step", type=float, required=True)
+    command = sub.add_parser("pump_alone")
+    for name in ("step", "vin", "ceff", "pumping"):
+        command.add_argument(f"--{name}", type=float, required=True)
+    command.add_argument("--stages", type=int, default=4)
     command = sub.add_parser("bias_start")
     command.add_argument("--enable", type=float, required=True)
     command.add_argument("--window", type=float, required=True)

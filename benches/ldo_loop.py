@@ -36,7 +36,7 @@ xdiv vout 0 vdd18 vdd18 0 0 0 0 vfb divider
 iload vout 0 {iload}
 .ic v(vout)={vout}
 
-.tran 0.1n 4u
+.tran 1n 4u
 .control
 save i(vin) i(vmeter) v(vout)
 run

@@ -7,7 +7,7 @@ coolpump load step from 0 to 200 uA
 * 0 to 200 uA in 10 ns at 6.5 us, once the output has settled at no load
 iload vout 0 pwl(0 0 6.5u 0 6.51u 200u)
 
-.tran 0.1n 10u
+.tran 1n 10u
 .control
 save v(vout)
 run

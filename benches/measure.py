@@ -220,7 +220,8 @@ def loop_gain_from_closed_loop(response):
 
 def phase_margin(frequency, gain):
     """Crossover frequency and phase margin (degrees) of a loop gain, at its first
-    fall through unity."""
+    fall through unity. The phase is read at the crossover alone, because a loop
+    gain recovered from a closed-loop response is noisy where it is large."""
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if len(frequency) != len(gain) or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
@@ -232,10 +233,12 @@ def phase_margin(frequency, gain):
     if len(below) == 0:
         raise MeasureError("the loop gain never falls to unity")
     index = below[0]
-    phase = np.degrees(np.unwrap(np.angle(gain)))
     x0, x1 = np.log10(frequency[index - 1]), np.log10(frequency[index])
     y0, y1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
     share = y0 / (y0 - y1)
     crossover = 10 ** (x0 + share * (x1 - x0))
-    angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    at_crossover = gain[index - 1] + share * (gain[index] - gain[index - 1])
+    angle = np.degrees(np.angle(at_crossover))
+    if angle > 0:
+        angle -= 360.0
     return float(crossover), float(180.0 + angle)

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 
 from measure import MeasureError
@@ -24,7 +25,13 @@ class Device:
     nodes: dict
 
 
+QUOTED = re.compile(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"")
+SPACED_EQUALS = re.compile(r"\s*=\s*")
+
+
 def logical_lines(text):
+    """Netlist lines with continuations joined, comments dropped and quoted
+    expressions reduced to one token."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -36,7 +43,7 @@ def logical_lines(text):
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
-    return lines
+    return [SPACED_EQUALS.sub("=", QUOTED.sub("expr", line)) for line in lines]
 
 
 def read_subcircuits(*texts):

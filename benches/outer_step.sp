@@ -7,7 +7,7 @@ coolpump outer loop step of 12 mV on VREF
 * STIMULATOR LOAD
 bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.5)
 
-.tran 0.1n 10u
+.tran 1n 10u
 .control
 save v(vout)
 run

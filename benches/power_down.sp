@@ -5,7 +5,7 @@ coolpump supply current with EN low
 .param t_enable=0.2u t_disable=2.2u t_reference=1 reference_step=0 t_test=1 t_test_end=2 code=16
 .include benches/stimulus.spice
 
-.tran 0.1n 5u
+.tran 1n 5u
 .control
 save i(vdd) i(vdd18) v(vout)
 run

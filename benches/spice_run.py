@@ -6,11 +6,13 @@ from pathlib import Path
 
 from measure import MeasureError
 
-SPICEINIT = """set num_threads=1
+ROOT = Path(__file__).resolve().parents[1]
+SPICEINIT = f"""set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath {ROOT} )
 """
 
 # ngspice reports some failures only in its log and still exits with 0

@@ -8,13 +8,14 @@ coolpump start-up from enable with 200 uA
 * the output below ground while the pump starts
 bload vout 0 i = 200u * tanh(max(v(vout), 0) / 0.5)
 
-.tran 0.1n 9u
+.tran 1n 9u
 .control
 save v(vout) v(xdut.vin) v(xdut.vref_ldo)
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vout) v(xdut.vin) v(xdut.vref_ldo)
+let iload = 200u * tanh((v(vout) + abs(v(vout))) / 2 / 0.5)
+wrdata startup.txt v(vout) v(xdut.vin) v(xdut.vref_ldo) iload
 .endc
 .end

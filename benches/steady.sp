@@ -8,7 +8,7 @@ coolpump efficiency and ripple at 200 uA
 * the output below ground while the pump starts
 bload vout 0 i = 200u * tanh(max(v(vout), 0) / 0.5)
 
-.tran 0.1n 8u
+.tran 1n 8u
 .control
 save v(vout) i(vdd) i(vdd18) v(vdd) v(vdd18)
 run

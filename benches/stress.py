@@ -21,7 +21,7 @@ ENABLE_DECK = """stress, enable, load release and power-down
 * 200 uA with 0.5 V of compliance, released in 10 ns at 6 us
 bload vout 0 i = 200u * tanh(max(v(vout), 0) / 0.5) * (1 - min(max((time - 6u) / 10n, 0), 1))
 
-.tran 0.1n 10u
+.tran 1n 10u
 .control
 save {saves}
 run
@@ -43,7 +43,7 @@ vrelay relay 0 pwl(0 0 6.5u 0 6.51u 1 8.5u 1 8.51u 0)
 srelay force vout relay 0 relay_model
 .model relay_model sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-.tran 0.1n 12u
+.tran 1n 12u
 .control
 save {saves}
 run
@@ -75,6 +75,12 @@ ccmp cmp_out 0 20f
 vforce force 0 10
 rforce force vout 10
 xdut vdd vdd18 0 vout vref clk en test trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out coolpump
+
+* The stopped pump has no DC path to its stage nodes, which hold the charge
+* the pumping left; start the solution from that latched state with PH1 high.
+.nodeset v(xdut.xpump.n1)=4.2 v(xdut.xpump.n2)=6.3 v(xdut.xpump.n3)=8.4
++ v(xdut.xpump.a1)=4.2 v(xdut.xpump.a2)=6.3 v(xdut.xpump.a3)=8.4 v(xdut.xpump.a4)=10
++ v(xdut.xpump.b1)=2.1 v(xdut.xpump.b2)=4.2 v(xdut.xpump.b3)=6.3 v(xdut.xpump.b4)=8.4
 
 .control
 save {saves}
@@ -135,7 +141,7 @@ def main():
         "header": env["SIGNOFF_HEADER"],
         "netlist": env["SIGNOFF_NETLIST"],
         "root": ROOT,
-        "saves": " ".join(vector(node) for node in nodes),
+        "saves": " ".join(nodes),
         "extremes": extremes_script(pairs),
     }
     runs = {

@@ -17,7 +17,7 @@ CODES = range(32)
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
 TRIM_VDD18 = 1.8
-STEP_TIME = 6.0e-6
+STEP_TIME = 5.5e-6
 FINAL_PERIODS = 10
 
 # The tester's state: EN high, TEST high (pump stopped, amplifier open loop),
@@ -67,7 +67,7 @@ TRANSIENT_DECK = """trimmed, closed loop at the corner with code {code}
 * STIMULATOR LOAD
 iload vout 0 pwl(0 0 {step} 0 {step_end} 200u)
 
-.tran 0.1n 10u
+.tran 1n 8.5u
 .control
 save v(vout)
 run
@@ -100,14 +100,18 @@ def trim_header(header):
 def trim_codes(env, folder):
     header = folder / "header_trim.spice"
     header.write_text(trim_header(env["SIGNOFF_HEADER"]))
-    ratio_steps = []
+
+    # VFB is the selected tap with no DC current in the tap tree, so one
+    # operating point gives the ratio of every code: code c selects tap 31 - c
+    ratio_steps = [code_sources(NOMINAL_CODE, TRIM_VDD18), "op"]
     for code in CODES:
-        ratio_steps.append(code_sources(code, TRIM_VDD18))
-        ratio_steps.append("op")
-        ratio_steps.append(f'let ratio = v(xdut.vfb) / v(vout)\necho "result ratio{code}=$&ratio"')
+        tap = 31 - code
+        ratio_steps.append(f'let ratio = v("xdut.xdiv.t[{tap}]") / v(vout)')
+        ratio_steps.append(f'echo "result ratio{code}=$&ratio"')
+    ratio_steps.append('let selected = v(xdut.vfb) / v(vout)')
+    ratio_steps.append('echo "result selected=$&selected"')
     balance = "\n".join([
-        code_sources(NOMINAL_CODE, TRIM_VDD18),
-        "dc vforce 9.4 10.6 2m",
+        "dc vforce 9.5 10.5 10m",
         "meas dc balance find v(vout) when v(xdut.pre)=v(vref) cross=1",
         'echo "result balance=$&balance"',
     ])
@@ -120,6 +124,9 @@ def trim_codes(env, folder):
     ratios = np.array([found[f"ratio{code}"] for code in CODES])
     if np.any(np.diff(ratios) >= 0):
         raise MeasureError("the divider ratio does not fall with the code")
+    if abs(found["selected"] - ratios[NOMINAL_CODE]) > 1e-4 * ratios[NOMINAL_CODE]:
+        raise MeasureError("VFB is not the tap that code 16 selects")
+
     # the amplifier balances at a fixed VFB whatever the code
     untrimmed = found["balance"]
     outputs = untrimmed * ratios[NOMINAL_CODE] / ratios

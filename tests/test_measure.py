@@ -286,3 +286,17 @@ def test_phase_margin_refuses_a_loop_that_never_crosses():
         measure.phase_margin(frequency, np.full(11, 10.0 + 0j))
     with pytest.raises(MeasureError):
         measure.phase_margin(frequency, np.full(11, 0.5 + 0j))
+
+
+def test_phase_margin_ignores_phase_noise_below_crossover():
+    frequency = np.logspace(2, 9, 701)
+    gain = two_pole_loop(frequency, 1000.0, 1e4, 10e6)
+    noisy = gain * np.where(frequency < 1e4, np.exp(1j * np.pi * (frequency % 7 > 3)), 1)
+    assert measure.phase_margin(frequency, noisy)[1] == pytest.approx(measure.phase_margin(frequency, gain)[1])
+
+
+def test_phase_margin_of_an_unstable_loop_is_negative():
+    frequency = np.logspace(2, 9, 3501)
+    s = 1j * frequency
+    gain = 1e6 / ((1 + s / 1e3) * (1 + s / 1e5) * (1 + s / 1e6))
+    assert measure.phase_margin(frequency, gain)[1] < 0

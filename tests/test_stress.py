@@ -120,3 +120,14 @@ def test_read_extremes_refuses_garbled_and_missing_lines():
         stress.read_extremes("pair 0 -1 2\n", pairs, "deck")
     with pytest.raises(MeasureError):
         stress.read_extremes("pair 0 -1 two\npair 1 0 1\n", pairs, "deck")
+
+
+def test_quoted_expressions_are_one_token():
+    text = "\n".join([
+        ".subckt q A B",
+        "XM1 A B 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 ad='int((nf+1)/2) * W/nf * 0.29'",
+        "+ pd = {2 * W}",
+        ".ends",
+    ])
+    devices = netlist.flatten(netlist.read_subcircuits(text), "q", "x", {"a": "a", "b": "b"})
+    assert devices[0].nodes == {"d": "a", "g": "b", "s": "0", "b": "0"}
