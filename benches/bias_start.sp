@@ -10,8 +10,8 @@ ven en_source 0 pwl(0 0 0.5u 0 0.5003u {vdd18})
 ren en_source en 50
 rtest test 0 50
 
-xshift_en en vdd18 vdd 0 env envb level_up
-xshift_test test vdd18 vdd 0 testv testvb level_up
+xshift_en en vdd18 vdd18 vdd 0 env envb level_up
+xshift_test test vdd18 vdd18 vdd 0 testv testvb level_up
 xbias vdd 0 env envb ib_ldo_meter ib_ota bias
 vmeter ib_ldo ib_ldo_meter 0
 xldo vdd 0 ib_ldo env envb testv vref vref_ldo vin ldo

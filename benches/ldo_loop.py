@@ -24,9 +24,9 @@ vclk clk_source 0 pulse(0 {{vdd18}} 0 0.3n 0.3n 12.2n 25n)
 rclk clk_source clk 50
 ren en vdd18 50
 rtest test 0 50
-xshift_en en vdd18 vdd 0 env envb level_up
-xshift_test test vdd18 vdd 0 testv testvb level_up
-xshift_clk clk vdd18 vdd 0 clkv clkvb level_up
+xshift_en en vdd18 vdd18 vdd 0 env envb level_up
+xshift_test test vdd18 vdd18 vdd 0 testv testvb level_up
+xshift_clk clk en vdd18 vdd 0 clkv clkvb level_up
 
 xclock vin 0 clkv env testv ph1 ph2 clock_gen
 xpump vin ph1 ph2 pump_out 0 pump_core
@@ -70,8 +70,8 @@ vdd vdd 0 {{vdd}}
 vdd18 vdd18 0 {{vdd18}}
 ren en vdd18 50
 rtest test 0 50
-xshift_en en vdd18 vdd 0 env envb level_up
-xshift_test test vdd18 vdd 0 testv testvb level_up
+xshift_en en vdd18 vdd18 vdd 0 env envb level_up
+xshift_test test vdd18 vdd18 vdd 0 testv testvb level_up
 xbias vdd 0 env envb ib_ldo ib_ota bias
 rota ib_ota vdd 1meg
 vref vref 0 1.2

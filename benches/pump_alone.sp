@@ -16,9 +16,9 @@ vclk clk_source 0 pulse(0 {vdd18} 0 0.3n 0.3n 12.2n 25n)
 rclk clk_source clk 50
 ren en vdd18 50
 rtest test 0 50
-xshift_en en vdd18 vdd 0 env envb level_up
-xshift_test test vdd18 vdd 0 testv testvb level_up
-xshift_clk clk vdd18 vdd 0 clkv clkvb level_up
+xshift_en en vdd18 vdd18 vdd 0 env envb level_up
+xshift_test test vdd18 vdd18 vdd 0 testv testvb level_up
+xshift_clk clk en vdd18 vdd 0 clkv clkvb level_up
 
 xclock vin_driver 0 clkv env testv ph1_driver ph2_driver clock_gen
 vph1 ph1_driver ph1 0

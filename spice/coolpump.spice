@@ -4,10 +4,11 @@
 + CMP_CLK CMP_OUT
 
 * INPUT LEVEL SHIFTERS
-xshift_en EN VDD18 VDD VSS ENV ENVB level_up
-xshift_test TEST VDD18 VDD VSS TESTV TESTVB level_up
-xshift_clk CLK VDD18 VDD VSS CLKV CLKVB level_up
-xshift_cmp CMP_CLK VDD18 VDD VSS CMP_CLKV CMP_CLKVB level_up
+* EN gates the clock shifters, so a running CLK draws nothing in power-down
+xshift_en EN VDD18 VDD18 VDD VSS ENV ENVB level_up
+xshift_test TEST VDD18 VDD18 VDD VSS TESTV TESTVB level_up
+xshift_clk CLK EN VDD18 VDD VSS CLKV CLKVB level_up
+xshift_cmp CMP_CLK EN VDD18 VDD VSS CMP_CLKV CMP_CLKVB level_up
 
 * BIAS AND SOFT START
 xbias VDD VSS ENV ENVB IB_LDO IB_OTA bias
