@@ -138,6 +138,7 @@ def pump_alone(args):
     show("expected_v", expected)
     show("output_ua", 1e6 * output)
     show("rout_kohm", resistance / 1e3)
+    show("ceff_pf", 1e12 * args.ceff)
     show("rout_ideal_kohm", args.stages / (2 * frequency * args.ceff) / 1e3)
     show("stray_pf", 1e12 * stray)
     show("stray_pct", 100 * stray / args.pumping)

@@ -685,12 +685,13 @@ C {lab_pin.sym} 2320 1430 0 1 {name=l145 lab=VSS}
 T {8.8 pF, gm over C sets a 1 MHz crossover} 2280 1450 0 0 0.2 0.2 {}
 T {VREF_LDO clamp} 1840 1570 0 0 0.4 0.4 {}
 T {followers shift VREF_LDO and VREF down by one VGS each;
-180 kohm and 1.25 uA lift the VREF side by 0.23 V} 1880 1640 0 0 0.2 0.2 {}
+150 kohm and 1.25 uA lift the VREF side by 0.19 V} 1880 1640 0 0 0.2 0.2 {}
 T {the pair hands its 10 uA to the sink once VREF_LDO passes
-about 1.43 V, where the LDO already holds VIN near 2.4 V;
+about 1.4 V, where the LDO already holds VIN near 2.4 V;
 it bounds the wind-up of C1 while the pump lags at start} 2700 1640 0 0 0.2 0.2 {}
 T {10 uA tail, more than the amplifier can source} 2700 2200 0 0 0.2 0.2 {}
-T {0.25 V below the clamp the sink leaks under 10 nA} 3540 2200 0 0 0.2 0.2 {}
+T {40 um pair in weak inversion, so 0.25 V below
+the clamp the sink leaks under 20 nA} 3540 2200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 1800 0 0 {name=MCF1 W=2 L=2 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1920 1770 0 1 {name=dMCF1 lab=VDD}
 C {lab_pin.sym} 1880 1800 0 0 {name=gMCF1 lab=VREF_LDO}
@@ -721,12 +722,12 @@ C {lab_pin.sym} 2760 1770 0 1 {name=sMCT lab=VDD}
 C {lab_pin.sym} 2720 1800 0 0 {name=gMCT lab=IB}
 C {lab_pin.sym} 2760 1830 0 1 {name=dMCT lab=CLAMP_TAIL}
 C {lab_pin.sym} 2760 1800 0 1 {name=bMCT lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2740 2000 0 0 {name=MCA W=4 L=1 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2740 2000 0 0 {name=MCA W=40 L=1 nf=4 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2760 1970 0 1 {name=sMCA lab=CLAMP_TAIL}
 C {lab_pin.sym} 2720 2000 0 0 {name=gMCA lab=CLAMP_SENSE}
 C {lab_pin.sym} 2760 2030 0 1 {name=dMCA lab=VSS}
 C {lab_pin.sym} 2760 2000 0 1 {name=bMCA lab=CLAMP_TAIL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3160 2000 0 0 {name=MCB W=4 L=1 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3160 2000 0 0 {name=MCB W=40 L=1 nf=4 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3180 1970 0 1 {name=sMCB lab=CLAMP_TAIL}
 C {lab_pin.sym} 3140 2000 0 0 {name=gMCB lab=CLAMP_HIGH}
 C {lab_pin.sym} 3180 2030 0 1 {name=dMCB lab=CLAMP_OUT}
@@ -741,7 +742,7 @@ C {lab_pin.sym} 3600 2170 0 1 {name=dMCS lab=VREF_LDO}
 C {lab_pin.sym} 3560 2200 0 0 {name=gMCS lab=CLAMP_OUT}
 C {lab_pin.sym} 3600 2230 0 1 {name=sMCS lab=VSS}
 C {lab_pin.sym} 3600 2200 0 1 {name=bMCS lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2320 1680 0 0 {name=RC W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2320 1680 0 0 {name=RC W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 1650 0 1 {name=lrc1 lab=CLAMP_HIGH}
 C {lab_pin.sym} 2320 1710 0 1 {name=lrc2 lab=CLAMP_REF}
 C {lab_pin.sym} 2300 1680 0 0 {name=lrc3 lab=VSS}
