@@ -124,13 +124,15 @@ def pump_alone(args):
     expected = (args.stages + 1) * args.vin - args.stages * output / (2 * frequency * args.ceff)
     resistance = (level - stepped) / (stepped_output - output)
 
+    # charge from the supplies: the VIN port, and each phase while its driver
+    # pulls it high; what the pulled-low phases return goes to ground
     drawn = (
-        -args.vin * data["i(vpump_in)"]
-        + data["v(ph1)"] * data["i(vph1)"]
-        + data["v(ph2)"] * data["i(vph2)"]
+        -data["i(vpump_in)"]
+        + np.maximum(data["i(vph1)"], 0)
+        + np.maximum(data["i(vph2)"], 0)
     )
-    power = measure.interval_mean(time, drawn, *before)
-    stray = (power - (args.stages + 1) * args.vin * output) / (args.vin ** 2 * frequency)
+    supply = measure.interval_mean(time, drawn, *before)
+    stray = (supply - (args.stages + 1) * output) / (args.vin * frequency)
     skew = measure.phase_skew(time, data["v(ph1)"], data["v(ph2)"], args.vin / 2, before[0])
 
     show("error_pct", 100 * abs(level - expected) / expected)

@@ -1,4 +1,5 @@
 import os
+import sys
 import re
 import resource
 import subprocess
@@ -78,3 +79,12 @@ def cpu_seconds(log):
     if not match:
         raise MeasureError("no CPU time in the log")
     return float(match[-1])
+
+
+def guarded(main):
+    """Run a bench's main; a measurement or simulation error fails the bench."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -52,29 +52,12 @@ run
 .end
 """
 
-# The same trim state as a DC point: EN and TEST high, clock stopped, 10.0 V forced.
+# The trim state as a DC point.
 POINT_DECK = """stress, DC point of trim entry with 10.0 V forced
 .include {header}
 .include {netlist}
-.include {root}/spice/coolpump.spice
-
-vdd vdd 0 {{vdd}}
-vdd18 vdd18 0 {{vdd18}}
-vref_source vref_source 0 1.2
-rref vref_source vref 1k
-rclk clk 0 50
-ren en vdd18 50
-rtest test vdd18 50
-rcmp cmp_clk 0 50
-rtrim4 trim4 vdd18 50
-rtrim3 trim3 0 50
-rtrim2 trim2 0 50
-rtrim1 trim1 0 50
-rtrim0 trim0 0 50
-ccmp cmp_out 0 20f
-vforce force 0 10
-rforce force vout 10
-xdut vdd vdd18 0 vout vref clk en test trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out coolpump
+.param code=16
+.include {root}/benches/trim_state.spice
 
 * The stopped pump has no DC path to its stage nodes, which hold the charge
 * the pumping left; start the solution from that latched state with PH1 high.
@@ -170,8 +153,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice_run.guarded(main)

@@ -26,30 +26,8 @@ FINAL_PERIODS = 10
 TRIM_DECK = """trimmed, DC trim at 27 C and 3.3 V
 .include {header}
 .include {netlist}
-.include {root}/spice/coolpump.spice
-
-vdd vdd 0 {{vdd}}
-vdd18 vdd18 0 {{vdd18}}
-vref_source vref_source 0 1.2
-rref vref_source vref 1k
-rclk clk 0 50
-ren en vdd18 50
-rtest test vdd18 50
-rcmp cmp_clk 0 50
-vtrim4 trim4_source 0 0
-vtrim3 trim3_source 0 0
-vtrim2 trim2_source 0 0
-vtrim1 trim1_source 0 0
-vtrim0 trim0_source 0 0
-rtrim4 trim4_source trim4 50
-rtrim3 trim3_source trim3 50
-rtrim2 trim2_source trim2 50
-rtrim1 trim1_source trim1 50
-rtrim0 trim0_source trim0 50
-ccmp cmp_out 0 20f
-vforce force 0 10
-rforce force vout 10
-xdut vdd vdd18 0 vout vref clk en test trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out coolpump
+.param code=16
+.include {root}/benches/trim_state.spice
 
 .control
 {codes}
@@ -79,14 +57,6 @@ wrdata loop.txt v(vout)
 """
 
 
-def code_sources(code, vdd18):
-    lines = []
-    for bit in range(5):
-        level = vdd18 if (code >> bit) & 1 else 0.0
-        lines.append(f"alter vtrim{bit} dc = {level}")
-    return "\n".join(lines)
-
-
 def trim_header(header):
     text = Path(header).read_text()
     text, temps = re.subn(r"^\.temp .*$", f".temp {TRIM_TEMP}", text, flags=re.MULTILINE)
@@ -103,7 +73,7 @@ def trim_codes(env, folder):
 
     # VFB is the selected tap with no DC current in the tap tree, so one
     # operating point gives the ratio of every code: code c selects tap 31 - c
-    ratio_steps = [code_sources(NOMINAL_CODE, TRIM_VDD18), "op"]
+    ratio_steps = ["op"]
     for code in CODES:
         tap = 31 - code
         ratio_steps.append(f'let ratio = v("xdut.xdiv.t[{tap}]") / v(vout)')
@@ -162,8 +132,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice_run.guarded(main)
