@@ -1,8 +1,8 @@
 import os
 import sys
 import re
-import resource
 import subprocess
+import threading
 from pathlib import Path
 
 from measure import MeasureError
@@ -30,28 +30,30 @@ def environment():
 
 
 def run(deck, name, folder, timeout=1800):
-    """Run one ngspice deck in folder and return its log; any error fails."""
+    """Run one ngspice deck in folder and return its log; any error fails.
+    The child's own CPU time is appended to the log, so that decks can run
+    side by side."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", str(path)],
-            cwd=folder,
-            capture_output=True,
-            text=True,
-            timeout=timeout,
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as output:
+        process = subprocess.Popen(
+            ["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT
         )
-    except subprocess.TimeoutExpired as error:
-        raise MeasureError(f"{name}: ngspice ran past {timeout} s") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    log = result.stdout + result.stderr + f"\nchild CPU seconds = {cpu:.3f}\n"
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {result.returncode}")
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = log_path.read_text() + f"\nchild CPU seconds = {cpu:.3f}\n"
+    log_path.write_text(log)
+    if process.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited with {process.returncode}, or ran past {timeout} s")
     for line in log.splitlines():
         if FAILURE.search(line) and not HARMLESS.search(line):
             raise MeasureError(f"{name}: {line.strip()}")

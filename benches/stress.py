@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -133,10 +134,12 @@ def main():
         "trim_low": TRIM_DECK.format(code=0, **common),
         "trim_point": POINT_DECK.format(**common),
     }
+    # the decks are independent, so they run side by side, one thread each
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        logs = dict(zip(runs, pool.map(lambda item: spice_run.run(item[1], item[0], folder), runs.items())))
     worst = None
     cpu = 0.0
-    for name, deck in runs.items():
-        log = spice_run.run(deck, name, folder)
+    for name, log in logs.items():
         cpu += spice_run.cpu_seconds(log)
         found = ratings.margins(limits, read_extremes(log, pairs, name))
         least = min(found, key=lambda item: item[0])

@@ -17,7 +17,7 @@ CODES = range(32)
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
 TRIM_VDD18 = 1.8
-STEP_TIME = 5.5e-6
+STEP_TIME = 7.5e-6
 FINAL_PERIODS = 10
 
 # The tester's state: EN high, TEST high (pump stopped, amplifier open loop),
@@ -39,13 +39,13 @@ TRIM_DECK = """trimmed, DC trim at 27 C and 3.3 V
 TRANSIENT_DECK = """trimmed, closed loop at the corner with code {code}
 .include {header}
 .include {netlist}
-.param t_enable=0.2u t_disable=1 t_reference=1 reference_step=0 t_test=1 t_test_end=2 code={code}
+.param t_enable=0.1u t_disable=1 t_reference=1 reference_step=0 t_test=1 t_test_end=2 code={code}
 .include {root}/benches/stimulus.spice
 
 * STIMULATOR LOAD
 iload vout 0 pwl(0 0 {step} 0 {step_end} 200u)
 
-.tran 1n 8.5u
+.tran 1n 10.5u
 .control
 save v(vout)
 run
