@@ -113,8 +113,12 @@ short run could show them.
      - minor
      - One closed-loop run per trimmed sample through both loads, the
        untrimmed output from the DC data, the stress bench in separate
-       runs, the CPU of each bench recorded.
-     - the recorded CI time
+       runs, the CPU of each bench recorded. Not enough yet: the CI of
+       7a60c63 took 40.4 minutes on 8 cores (311 CPU minutes), and outer_step,
+       stress and each trimmed sample exceed 5 CPU minutes at slow_cold,
+       because their closed-loop runs start from a full enable. Listed as
+       ``ci_time`` in ``signoff/pending``.
+     - the CPU table of the README, from that run
 
 Second reading
 --------------
