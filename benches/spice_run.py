@@ -34,6 +34,7 @@ def run(deck, name, folder, timeout=1800):
     The child's own CPU time is appended to the log, so that decks can run
     side by side."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text(deck)

@@ -134,9 +134,10 @@ def main():
         "trim_low": TRIM_DECK.format(code=0, **common),
         "trim_point": POINT_DECK.format(**common),
     }
-    # the decks are independent, so they run side by side, one thread each
+    # The decks run side by side, each in a folder of its own, because every
+    # run rewrites the .spiceinit that a starting ngspice reads.
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        logs = dict(zip(runs, pool.map(lambda item: spice_run.run(item[1], item[0], folder), runs.items())))
+        logs = dict(zip(runs, pool.map(lambda item: spice_run.run(item[1], item[0], folder / item[0]), runs.items())))
     worst = None
     cpu = 0.0
     for name, log in logs.items():
