@@ -11,7 +11,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists run test unit signoff divider_ac clean
+.PHONY: all setup netlists run test unit signoff divider_ac crossings clean layout layout_png
 
 PYTHON ?= python3
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
@@ -41,7 +41,7 @@ $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
 # supply from enable at typical, its figures and doc/startup.png
-run: setup netlists
+run: setup netlists layout
 	signoff sim signoff/coolpump.toml startup --corner typical
 	$(PYTHON) benches/plot_startup.py $(STARTUP_RUN)/startup.txt doc/startup.png
 
@@ -50,7 +50,7 @@ unit: setup
 
 # unit tests, then every configuration whole; only SIGNOFF PASS on the last
 # line is a sign-off
-test: unit netlists
+test: unit netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 divider_ac: netlists
@@ -59,6 +59,33 @@ divider_ac: netlists
 	printf '%s\n' 'set num_threads=1' 'set ngbehavior=hsa' 'set ng_nomodcheck' > $(BUILD)/divider_ac/.spiceinit
 	cd $(BUILD)/divider_ac && ngspice -b $(abspath benches/divider_ac.sp) > divider_ac.log
 	grep -E 'v\(vfb\)|flat_|phase_' $(BUILD)/divider_ac/divider_ac.log
+
+# LAYOUT
+# pump core drawn by Magic from its script, and the picture in doc/
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PUMP_CORE_GDS := $(BUILD)/gds/pump_core.gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(PUMP_CORE_GDS)
+
+$(PUMP_CORE_GDS): layout/pump_core.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	PUMP_CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/gds/pump_core.log 2>&1
+	@test -s $@ || { echo "no GDS from layout/pump_core.tcl, see $(BUILD)/gds/pump_core.log"; exit 1; }
+
+layout_png: $(PUMP_CORE_GDS)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(PUMP_CORE_GDS) doc/pump_core_layout.png
+
+# each block's shortest bench at the four crossings, outside CI; a missed
+# row is a result here, so the log is kept whatever the exit status
+CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := bias_start limit_loop clamp_loop ldo_loop startup no_load pump_alone trimmed
+
+crossings: netlists layout
+	@mkdir -p $(BUILD)
+	signoff sim signoff/crossings/coolpump.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		--samples 2 -j 4 --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
 
 clean:
 	rm -rf $(BUILD)

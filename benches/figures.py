@@ -8,9 +8,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+import settling  # noqa: E402
 from measure import CLOCK_PERIOD, MeasureError  # noqa: E402
 
 SETTLE_BAND = 0.02
+MIM_RATING = 5.0
+PUMP_STAGES = 4
 FINAL_PERIODS = 10
 
 
@@ -49,6 +52,10 @@ def load_step(args):
     time, vout = data["time"], data["v(vout)"]
     start, stop = measure.whole_periods(args.step - FINAL_PERIODS * CLOCK_PERIOD, args.step)
     before = measure.interval_mean(time, vout, start, stop)
+
+    # the run starts near its settled state, not from enable
+    _, drift = settling.level_and_drift(time, vout, args.step)
+    settling.show_drift("drift_before_step_mv", drift)
     final = final_level(time, vout)
     depth, lowest = measure.droop(time, vout, args.step, before)
     ends, average = measure.clock_average(time, vout)
@@ -60,14 +67,39 @@ def load_step(args):
 
 
 def steady(args):
-    names = ["v(vout)", "i(vdd)", "i(vdd18)", "v(vdd)", "v(vdd18)"]
+    pump_nodes = [f"v(xdut.xpump.{side}{stage})" for stage in range(1, 5) for side in "ab"]
+    names = ["v(vout)", "i(vdd)", "i(vdd18)", "v(vdd)", "v(vdd18)", "v(xdut.vin)", "v(vref)",
+             "v(xdut.ph1)", "v(xdut.ph2)"] + pump_nodes
     data = measure.read_wrdata(run_folder() / "steady.txt", names)
     time, vout = data["time"], data["v(vout)"]
     start, stop = measure.whole_periods(args.start, time[-1])
+
+    # the run starts near its settled state, not from enable
+    _, drift = settling.level_and_drift(time, vout, start)
+    settling.show_drift("drift_before_window_mv", drift)
     output = vout * args.load
     drawn = -data["v(vdd)"] * data["i(vdd)"] - data["v(vdd18)"] * data["i(vdd18)"]
     show("eff_pct", 100 * measure.efficiency(time, output, drawn, start, stop))
     show("ripple_mv", 1e3 * measure.peak_to_peak(time, vout, start, stop))
+
+    # VIN against the LDO's clamp at twice VREF
+    vin = measure.interval_mean(time, data["v(xdut.vin)"], start, stop)
+    clamp = 2 * measure.interval_mean(time, data["v(vref)"], start, stop)
+    show("vin_v", vin)
+    show("vin_clamp_margin_v", clamp - vin)
+
+    # Dickson stages hold their node against a phase, Cockcroft-Walton
+    # stages against the same side one stage lower
+    node = lambda side, stage: data[f"v(xdut.xpump.{side}{stage})"]
+    window = (time >= start) & (time <= stop)
+    worst = 0.0
+    for side, phase in (("a", "v(xdut.ph1)"), ("b", "v(xdut.ph2)")):
+        plates = [(node(side, 1), data[phase]), (node(side, 2), data[phase]),
+                  (node(side, 3), node(side, 2)), (node(side, 4), node(side, 3))]
+        for top, bottom in plates:
+            worst = max(worst, float(np.abs(top - bottom)[window].max()))
+    show("mim_max_v", worst)
+    show("mim_margin_v", MIM_RATING - worst)
 
 
 def supply_current(args, file_name):
@@ -79,10 +111,6 @@ def supply_current(args, file_name):
     return measure.interval_mean(time, drawn, start, stop)
 
 
-def no_load(args):
-    show("idd_ma", 1e3 * supply_current(args, "no_load.txt"))
-
-
 def power_down(args):
     show("idd_ua", 1e6 * supply_current(args, "power_down.txt"))
 
@@ -90,11 +118,15 @@ def power_down(args):
 def outer_step(args):
     data = measure.read_wrdata(run_folder() / "outer_step.txt", ["v(vout)"])
     time, vout = data["time"], data["v(vout)"]
-    start, stop = measure.whole_periods(args.step - FINAL_PERIODS * CLOCK_PERIOD, args.step)
-    before = measure.interval_mean(time, vout, start, stop)
-    final = final_level(time, vout)
+    before, drift_before = settling.level_and_drift(time, vout, args.step)
+    final, drift_final = settling.level_and_drift(time, vout, time[-1])
     if final - before <= 0:
         raise MeasureError("the output did not follow the reference step up")
+
+    # the run starts near its settled state, not from enable
+    settling.show_drift("drift_before_step_mv", drift_before)
+    settling.show_drift("drift_final_mv", drift_final)
+
     ends, average = measure.clock_average(time, vout)
     height, _ = measure.overshoot(ends, average, final, args.step)
     show("overshoot_pct", 100 * height / (final - before))
@@ -118,6 +150,8 @@ def pump_alone(args):
     after = measure.whole_periods(time[-1] - 40 * CLOCK_PERIOD, time[-1])
 
     level = measure.interval_mean(time, vout, *before)
+    _, drift = settling.level_and_drift(time, vout, before[1], periods=20)
+    settling.show_drift("drift_before_step_mv", drift)
     output = measure.interval_mean(time, data["i(vout_meter)"], *before)
     stepped = measure.interval_mean(time, vout, *after)
     stepped_output = measure.interval_mean(time, data["i(vout_meter)"], *after)
@@ -152,7 +186,7 @@ def main():
     sub = parser.add_subparsers(dest="bench", required=True)
     sub.add_parser("startup").add_argument("--enable", type=float, required=True)
     sub.add_parser("load_step").add_argument("--step", type=float, required=True)
-    for name in ("steady", "no_load", "power_down"):
+    for name in ("steady", "power_down"):
         command = sub.add_parser(name)
         command.add_argument("--start", type=float, required=True)
         if name == "steady":

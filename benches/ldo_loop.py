@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,115 +6,146 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import loop_gain  # noqa: E402
 import measure  # noqa: E402
+import settling  # noqa: E402
 import spice_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+BENCHES = Path(__file__).resolve().parent
 STAGES = 4
 LOADS = {"light": 0.0, "full": 200e-6}
 VIN = {"light": 2.05, "full": 2.30}
 
-PUMP_DECK = """ldo_loop pump run, {load}
-.include {header}
-.include {netlist}
+# starting output of a pump run, below (STAGES + 1) VIN
+DEFICIT = 0.35  # V at no load
+ROUT = 5e3  # ohm
 
-vdd vdd 0 {{vdd}}
-vdd18 vdd18 0 {{vdd18}}
-vin vin 0 {vin}
-vclk clk_source 0 pulse(0 {{vdd18}} 0 0.3n 0.3n 12.2n 25n)
-rclk clk_source clk 50
-ren en vdd18 50
-rtest test 0 50
-xshift_en en vdd18 vdd18 vdd 0 env envb level_up
-xshift_test test vdd18 vdd18 vdd 0 testv testvb level_up
-xshift_clk clk en vdd18 vdd 0 clkv clkvb level_up
+# The supply current over the last ten clock periods of a pump run must agree
+# with the ten before within this share, else the run has not settled.
 
-xclock vin 0 clkv env testv ph1 ph2 clock_gen
-xpump vin ph1 ph2 pump_out 0 pump_core
-vmeter pump_out vout 0
-xload vout 0 load_cap
-xdiv vout 0 vdd18 vdd18 0 0 0 0 vfb divider
-iload vout 0 {iload}
-.ic v(vout)={vout}
+# in trim mode the pump stops with PH1 high and VIN carries only the LDO's
+# own decoupling and the TEST bleeder; VIN sits near 2.1 V there
+TRIM_VIN = 2.1
 
-.tran 1n 4u
-.control
-save i(vin) i(vmeter) v(vout)
-run
-meas tran supply avg i(vin) from=3u to=4u
-meas tran output avg i(vmeter) from=3u to=4u
-meas tran level avg v(vout) from=3u to=4u
-echo "result supply=$&supply output=$&output level=$&level"
-.endc
-.end
-"""
 
-LOAD_CAP_DECK = """ldo_loop output capacitance
-.include {header}
-.include {netlist}
-vout vout 0 dc 10 ac 1
-xload vout 0 load_cap
-.ac lin 1 1meg 1meg
-.control
-run
-let capacitance = abs(imag(i(vout))) / (2 * pi * 1e6)
-echo "result capacitance=$&capacitance"
-.endc
-.end
-"""
+# DECKS
 
-AC_DECK = """ldo_loop AC, {load}
-.include {header}
-.include {netlist}
+def filled(deck, values):
+    """Deck text with new values for some of its .param lines' parameters. Every
+    name must be set exactly once in the deck, and nothing else changes."""
+    lines = deck.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"(?<![\w.])({re.escape(name)}=)(\S+)", re.IGNORECASE)
+        found = [
+            (index, match)
+            for index, line in enumerate(lines)
+            if line.lower().startswith(".param")
+            for match in pattern.finditer(line)
+        ]
+        if len(found) != 1:
+            raise MeasureError(f"the deck's .param lines set {name} {len(found)} times, not once")
+        index, match = found[0]
+        text = value if isinstance(value, str) else f"{value:.9g}"
+        lines[index] = lines[index][:match.start(2)] + text + lines[index][match.end(2):]
+    return "\n".join(lines) + "\n"
 
-vdd vdd 0 {{vdd}}
-vdd18 vdd18 0 {{vdd18}}
-ren en vdd18 50
-rtest test 0 50
-xshift_en en vdd18 vdd18 vdd 0 env envb level_up
-xshift_test test vdd18 vdd18 vdd 0 testv testvb level_up
-xbias vdd 0 env envb ib_ldo ib_ota bias
-rota ib_ota vdd 1meg
-vref vref 0 1.2
-vref_ldo vref_ldo 0 dc {reference} ac 1
-xldo vdd 0 ib_ldo env envb testv vref vref_ldo vin ldo
 
-* pump seen from VIN: the output behind a 1:{ratio} transformer, the switched
-* losses as a conductance, and the transferred load current
-rswitched vin 0 {switched}
-rseries vin series {series}
-cseries series 0 {capacitance}
-itransfer vin 0 {transfer}
+def deck(name, values=None):
+    text = (BENCHES / f"ldo_loop_{name}.sp").read_text()
+    return filled(text, values or {})
 
-.ac dec 40 1k 1g
-.control
-run
-let real_part = real(v(vin))
-let imag_part = imag(v(vin))
-set wr_singlescale
-set wr_vecnames
-wrdata ac_{load}.txt real_part imag_part
-.endc
-.end
-"""
 
+def link_includes(env, folder):
+    """The decks include header.spice and cells.spice from their run folder."""
+    for name, path in (("header.spice", env["SIGNOFF_HEADER"]), ("cells.spice", env["SIGNOFF_NETLIST"])):
+        target = folder / name
+        if not target.exists() or target.resolve() != Path(path).resolve():
+            target.write_text(f".include {Path(path).resolve()}\n")
+
+
+def renamed_outputs(folder, name, outputs, run):
+    """Run a deck that writes fixed file names, and keep them under the case's names."""
+    for written in outputs:
+        (folder / written).unlink(missing_ok=True)
+    cpu = run()
+    for written, kept in outputs.items():
+        if not (folder / written).exists():
+            raise MeasureError(f"{name}: {written} was not written")
+        (folder / written).replace(folder / kept)
+    return cpu
+
+
+def run_ac(folder, case, values):
+    outputs = {"loop_voltage.txt": f"loop_{case}_voltage.txt", "loop_current.txt": f"loop_{case}_current.txt",
+               "closed.txt": f"closed_{case}.txt"}
+    name = f"ac_{case}"
+    return renamed_outputs(
+        folder, name, outputs, lambda: spice_run.cpu_seconds(spice_run.run(deck("ac", values), name, folder))
+    )
+
+
+def run_pump(folder, load, values):
+    """Averages of a pump run over its last ten clock periods, and the CPU time."""
+    name = f"pump_{load}"
+    cpu = renamed_outputs(
+        folder, name, {"pump.txt": f"{name}.txt"},
+        lambda: spice_run.cpu_seconds(spice_run.run(deck("pump", values), name, folder)),
+    )
+    data = measure.read_wrdata(folder / f"{name}.txt", ["i(vin)", "i(vmeter)", "v(vout)"])
+    time = data["time"]
+    supply, change = settling.level_and_drift(time, -data["i(vin)"], time[-1])
+    start = time[-1] - settling.WINDOW_PERIODS * measure.CLOCK_PERIOD
+    averages = {
+        "supply": supply,
+        "drift": change / supply,
+        "output": measure.interval_mean(time, data["i(vmeter)"], start, time[-1]),
+        "level": measure.interval_mean(time, data["v(vout)"], start, time[-1]),
+    }
+    return averages, cpu
+
+
+def print_margins(case, frequency, gain):
+    crossover, margin = loop_gain.worst_margin(frequency, gain)
+    crossing, gain_margin = loop_gain.worst_gain_margin(frequency, gain)
+    print(f"gain_{case}_db = {20 * np.log10(abs(gain[0])):.4g}")
+    print(f"ugf_{case}_mhz = {crossover / 1e6:.4g}")
+    print(f"pm_{case}_deg = {margin:.4g}")
+    if crossing is None:
+        print(f"note: {case}: the phase stays above -180 deg up to {frequency[-1] / 1e6:.4g} MHz, "
+              f"so gm_{case}_min_db is the margin at the end of the sweep, a lower bound")
+        print(f"gm_{case}_min_db = {gain_margin:.4g}")
+    else:
+        print(f"f180_{case}_mhz = {crossing / 1e6:.4g}")
+        print(f"gm_{case}_db = {gain_margin:.4g}")
+    return margin
+
+
+# BENCH
 
 def main():
     env = spice_run.environment()
     folder = Path(env["SIGNOFF_DIR"])
-    common = {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"]}
+    link_includes(env, folder)
+    cells = Path(env["SIGNOFF_NETLIST"]).read_text()
+    (folder / "ldo_fb.spice").write_text(loop_gain.break_gates(cells, "ldo", "fb", "ldo_fb"))
     cpu = 0.0
 
-    log = spice_run.run(LOAD_CAP_DECK.format(**common), "load_cap", folder)
+    log = spice_run.run(deck("load_cap"), "load_cap", folder)
+    cpu += spice_run.cpu_seconds(log)
     output_capacitance = spice_run.results(log, "load_cap")["capacitance"]
 
+    # PUMP RUNS
     runs = {}
     for load, current in LOADS.items():
-        guess = (STAGES + 1) * VIN[load] - 5.5e3 * current
-        deck = PUMP_DECK.format(load=load, vin=VIN[load], iload=current, vout=guess, **common)
-        log = spice_run.run(deck, f"pump_{load}", folder)
-        cpu += spice_run.cpu_seconds(log)
-        runs[load] = spice_run.results(log, f"pump_{load}")
+        start = (STAGES + 1) * VIN[load] - DEFICIT - ROUT * current
+        values = {"vin_level": VIN[load], "iload": current, "vout_start": start}
+        runs[load], seconds = run_pump(folder, load, values)
+        cpu += seconds
+        drift = runs[load]["drift"]
+        if not np.isfinite(drift):
+            raise MeasureError(f"pump_{load}: the supply current's drift could not be measured")
+        print(f"supply_{load}_drift_pct = {100 * drift:.3g}")
 
     deficit = {load: (STAGES + 1) * VIN[load] - runs[load]["level"] for load in LOADS}
     outputs = {load: runs[load]["output"] for load in LOADS}
@@ -123,32 +155,44 @@ def main():
     print(f"rout_kohm = {rout / 1e3:.4g}")
     print(f"output_pf = {output_capacitance * 1e12:.4g}")
 
+    # LOOP GAIN WITH THE PUMP
     ratio = (STAGES + 1) ** 2
     for load in LOADS:
-        supply = -runs[load]["supply"]
+        supply = runs[load]["supply"]
         transfer = (STAGES + 1) * outputs[load]
         switched = (supply - transfer) / VIN[load]
         if switched <= 0:
             raise MeasureError(f"{load}: the pump draws less than it transfers")
-        deck = AC_DECK.format(
-            load=load,
-            reference=VIN[load] / 2,
-            ratio=ratio,
-            switched=1 / switched,
-            series=rout / ratio,
-            capacitance=ratio * output_capacitance,
-            transfer=transfer,
-            **common,
-        )
-        log = spice_run.run(deck, f"ac_{load}", folder)
-        cpu += spice_run.cpu_seconds(log)
-        data = measure.read_wrdata(folder / f"ac_{load}.txt", ["real_part", "imag_part"])
-        response = data["real_part"] + 1j * data["imag_part"]
-        gain = measure.loop_gain_from_closed_loop(response)
-        crossover, margin = measure.phase_margin(data["time"][1:], gain)
+        values = {
+            "vin_level": VIN[load],
+            "testing": 0,
+            "g_switched": switched,
+            "r_series": rout / ratio,
+            "c_series": ratio * output_capacitance,
+            "i_transfer": transfer,
+        }
+        cpu += run_ac(folder, load, values)
         print(f"supply_{load}_ma = {supply * 1e3:.4g}")
-        print(f"ugf_{load}_mhz = {crossover / 1e6:.4g}")
-        print(f"pm_{load}_deg = {margin:.4g}")
+
+        frequency, gain = loop_gain.read_loop_gain(folder, f"loop_{load}")
+        direct = print_margins(load, frequency, gain)
+
+        # closed-loop cross-check, valid only while reference and feedback share one response
+        data = measure.read_wrdata(folder / f"closed_{load}.txt", ["real_part", "imag_part"])
+        response = data["real_part"] + 1j * data["imag_part"]
+        closed_gain = measure.loop_gain_from_closed_loop(response)
+        crossover, margin = measure.phase_margin(data["time"][1:], closed_gain)
+        print(f"ugf_{load}_closed_mhz = {crossover / 1e6:.4g}")
+        print(f"pm_{load}_closed_deg = {margin:.4g}")
+        if abs(margin - direct) > 10:
+            print(f"note: {load}: the closed-loop estimate differs from the loop gain at FB by "
+                  f"{margin - direct:.3g} deg")
+
+    # LOOP GAIN IN TRIM MODE
+    stopped = {"g_switched": 0, "c_series": 0, "i_transfer": 0}
+    cpu += run_ac(folder, "trim", {"vin_level": TRIM_VIN, "testing": 1, **stopped})
+    frequency, gain = loop_gain.read_loop_gain(folder, "loop_trim")
+    print_margins("trim", frequency, gain)
     print(f"cpu_s = {cpu:.4g}")
 
 

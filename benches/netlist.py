@@ -4,6 +4,8 @@ from dataclasses import dataclass
 from measure import MeasureError
 
 KIT_PREFIX = "sky130_fd_pr__"
+# the well and deep n-well junction cards of xschem/pump_wells.sch
+JUNCTION_PREFIX = "pump_"
 
 # terminal names of the kit devices, in netlist order
 TERMINALS = {
@@ -12,6 +14,7 @@ TERMINALS = {
     "nfet_01v8": ("d", "g", "s", "b"),
     "pfet_01v8": ("d", "g", "s", "b"),
     "cap_mim_m3_1": ("c0", "c1"),
+    "cap_mim_m3_2": ("c0", "c1"),
     "res_high_po": ("r0", "r1", "b"),
     "model__parasitic__diode_pw2dn": ("a", "c"),
     "model__parasitic__diode_ps2dn": ("a", "c"),
@@ -115,6 +118,13 @@ def flatten(subcircuits, top, path, connections):
                 devices.extend(flatten(subcircuits, target, f"{path}.{name}", inner))
         elif name.startswith("c"):
             devices.append(Device(f"{path}.{name}", "capacitor", {"p": node_name(words[1].lower()), "n": node_name(words[2].lower())}))
+        elif name.startswith("d"):
+            # a well junction card of the project's own, rated as a junction
+            nodes = [word.lower() for word in words[1:3]]
+            model = words[3].lower() if len(words) > 3 else ""
+            if not model.startswith(JUNCTION_PREFIX):
+                raise MeasureError(f"{path}.{name}: no ratings known for diode {model}")
+            devices.append(Device(f"{path}.{name}", "junction", {"a": node_name(nodes[0]), "c": node_name(nodes[1])}))
         elif name.startswith(("r", "v", "i", "b", "e", "g", "l", "d", "m")):
             raise MeasureError(f"{path}.{name}: an element the ratings do not cover")
     return devices

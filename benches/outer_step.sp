@@ -1,13 +1,16 @@
 coolpump outer loop step of 12 mV on VREF
 
-.param t_enable=0.2u t_disable=1 t_reference=6.5u reference_step=12m t_test=1 t_test_end=2 code=16
 .param iload=0
-.include benches/stimulus.spice
+.param t_reference=2.4u reference_step=12m t_test=1 t_test_end=2 code=16
+.param vout_start=10 iload_start={iload}
+.include benches/regulating_nominal.spice
+.include benches/regulating.spice
 
 * STIMULATOR LOAD
-bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.5)
+* The output stays near 10 V from the first step on, so a plain sink serves.
+iload vout 0 {iload}
 
-.tran 1n 10u
+.tran 1n 4.8u 0 5n
 .control
 save v(vout)
 run

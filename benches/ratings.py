@@ -81,9 +81,9 @@ def limits_of(device):
         return thin_mos(device.path, nodes, "n")
     if model == "pfet_01v8":
         return thin_mos(device.path, nodes, "p")
-    if model == "cap_mim_m3_1":
+    if model in ("cap_mim_m3_1", "cap_mim_m3_2"):
         return [Limit(device.path, "MIM", nodes["c0"], nodes["c1"], MIM, True)]
-    if model.startswith("model__parasitic__diode"):
+    if model.startswith("model__parasitic__diode") or model == "junction":
         return [
             Limit(device.path, "well reverse", nodes["c"], nodes["a"], WELL),
             Limit(device.path, "well forward", nodes["a"], nodes["c"], FORWARD),

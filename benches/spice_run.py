@@ -91,3 +91,12 @@ def guarded(main):
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def deck_from(path, header, netlist, **params):
+    """A plain deck of benches/ made ready to run: its title line, then the
+    models, the cells and the .param lines that the script sets."""
+    title, _, body = Path(path).read_text().partition("\n")
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(lines) + "\n" + body

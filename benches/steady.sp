@@ -1,20 +1,21 @@
 coolpump efficiency and ripple at 200 uA
 
-.param t_enable=0.2u t_disable=1 t_reference=1 reference_step=0 t_test=1 t_test_end=2 code=16
-.include benches/stimulus.spice
+.param t_reference=1 reference_step=0 t_test=1 t_test_end=2 code=16
+.param vout_start=10 iload_start=200u
+.include benches/regulating_nominal.spice
+.include benches/regulating.spice
 
 * STIMULATOR LOAD
-* 200 uA sink with about 0.5 V of compliance, so that it does not pull
-* the output below ground while the pump starts
-bload vout 0 i = 200u * tanh(max(v(vout), 0) / 0.5)
+* The output stays near 10 V from the start, so a plain sink serves.
+iload vout 0 200u
 
-.tran 1n 8u
+.tran 1n 2.8u 0 5n
 .control
-save v(vout) i(vdd) i(vdd18) v(vdd) v(vdd18)
+save v(vout) i(vdd) i(vdd18) v(vdd) v(vdd18) v(xdut.vin) v(vref) v(xdut.ph1) v(xdut.ph2) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.a4) v(xdut.xpump.b4)
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata steady.txt v(vout) i(vdd) i(vdd18) v(vdd) v(vdd18)
+wrdata steady.txt v(vout) i(vdd) i(vdd18) v(vdd) v(vdd18) v(xdut.vin) v(vref) v(xdut.ph1) v(xdut.ph2) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.a4) v(xdut.xpump.b4)
 .endc
 .end

@@ -6,73 +6,52 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import netlist  # noqa: E402
 import ratings  # noqa: E402
+import settling  # noqa: E402
 import spice_run  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import CLOCK_PERIOD, MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_PORTS = "vdd vdd18 0 vout vref clk en test trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out"
+TRIM_CODES = {"trim_high": 31, "trim_low": 0}
+REFERENCE = 1.2
+REGULATING = 1.5e-6  # from the starting state to TEST rising
+DECKS_AT_ONCE = 2
 
-# Enable with 200 uA, release the load, then power down.
-ENABLE_DECK = """stress, enable, load release and power-down
-.include {header}
-.include {netlist}
-.param t_enable=0.2u t_disable=8u t_reference=1 reference_step=0 t_test=1 t_test_end=2 code=16
-.include {root}/benches/stimulus.spice
+DECKS = {"enable": "stress_enable.sp", "trim_high": "stress_trim.sp", "trim_low": "stress_trim.sp",
+         "trim_point": "stress_point.sp"}
+SETUP = "stress_setup.spice"  # models, cells and .param lines, included first
+PROBES = "stress_probes.spice"  # saves and extremes, included last
 
-* 200 uA with 0.5 V of compliance, released in 10 ns at 6 us
-bload vout 0 i = 200u * tanh(max(v(vout), 0) / 0.5) * (1 - min(max((time - 6u) / 10n, 0), 1))
 
-.tran 1n 10u
-.control
-save {saves}
-run
-{extremes}
-.endc
-.end
-"""
+def setup_include(header, netlist_path, params):
+    lines = [f".include {header}", f".include {netlist_path}"]
+    if params:
+        lines.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
+    return "\n".join(lines) + "\n"
 
-# The tester's sequence: EN, then TEST, then 10.0 V forced through a relay,
-# released, and TEST low. The code sets the untrimmed output high or low.
-TRIM_DECK = """stress, trim entry and exit with code {code}
-.include {header}
-.include {netlist}
-.param t_enable=0.2u t_disable=1 t_reference=1 reference_step=0 t_test=6.2u t_test_end=9u code={code}
-.include {root}/benches/stimulus.spice
 
-vforce force 0 10
-vrelay relay 0 pwl(0 0 6.5u 0 6.51u 1 8.5u 1 8.51u 0)
-srelay force vout relay 0 relay_model
-.model relay_model sw vt=0.5 vh=0.1 ron=10 roff=1e12
+def probes_include(nodes, pairs):
+    lines = []
+    for start in range(0, len(nodes), 10):
+        lines.append((".save " if start == 0 else "+ ") + " ".join(nodes[start:start + 10]))
+    return "\n".join(lines + [".control", extremes_script(pairs), ".endc"]) + "\n"
 
-.tran 1n 12u
-.control
-save {saves}
-run
-{extremes}
-.endc
-.end
-"""
 
-# The trim state as a DC point.
-POINT_DECK = """stress, DC point of trim entry with 10.0 V forced
-.include {header}
-.include {netlist}
-.param code=16
-.include {root}/benches/trim_state.spice
-
-* The stopped pump has no DC path to its stage nodes, which hold the charge
-* the pumping left; start the solution from that latched state with PH1 high.
-.nodeset v(xdut.xpump.n1)=4.2 v(xdut.xpump.n2)=6.3 v(xdut.xpump.n3)=8.4
-+ v(xdut.xpump.a1)=4.2 v(xdut.xpump.a2)=6.3 v(xdut.xpump.a3)=8.4 v(xdut.xpump.a4)=10
-+ v(xdut.xpump.b1)=2.1 v(xdut.xpump.b2)=4.2 v(xdut.xpump.b3)=6.3 v(xdut.xpump.b4)=8.4
-
-.control
-save {saves}
-op
-{extremes}
-.endc
-.end
-"""
+def run_deck(name, params, env, probes):
+    """Run a deck of benches/ in a folder of its own, beside its two includes."""
+    path = ROOT / "benches" / DECKS[name]
+    try:
+        deck = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{name}: cannot read {path}: {error}") from error
+    for include in (SETUP, PROBES):
+        if f".include {include}" not in deck:
+            raise MeasureError(f"{name}: {path.name} does not include {include}")
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / SETUP).write_text(setup_include(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params))
+    (folder / PROBES).write_text(probes)
+    return spice_run.run(deck, name, folder)
 
 
 def devices(netlist_path):
@@ -117,31 +96,46 @@ def read_extremes(log, pairs, name):
 
 def main():
     env = spice_run.environment()
-    folder = Path(env["SIGNOFF_DIR"])
     limits = [limit for device in devices(env["SIGNOFF_NETLIST"]) for limit in ratings.limits_of(device)]
     pairs = sorted({(limit.high, limit.low) for limit in limits})
     nodes = sorted({node for pair in pairs for node in pair if node != "0"})
-    common = {
-        "header": env["SIGNOFF_HEADER"],
-        "netlist": env["SIGNOFF_NETLIST"],
-        "root": ROOT,
-        "saves": " ".join(nodes),
-        "extremes": extremes_script(pairs),
-    }
-    runs = {
-        "enable": ENABLE_DECK.format(**common),
-        "trim_high": TRIM_DECK.format(code=31, **common),
-        "trim_low": TRIM_DECK.format(code=0, **common),
-        "trim_point": POINT_DECK.format(**common),
-    }
-    # The decks run side by side, each in a folder of its own, because every
-    # run rewrites the .spiceinit that a starting ngspice reads.
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        logs = dict(zip(runs, pool.map(lambda item: spice_run.run(item[1], item[0], folder / item[0]), runs.items())))
+    taps = [f"xdut.xdiv.t[{31 - code}]" for code in TRIM_CODES.values()]
+    if not set(taps + ["vout"]) <= set(nodes):
+        raise MeasureError("the output and the divider taps of the trim codes are not among the rated nodes")
+    probes = probes_include(nodes, pairs)
+
+    # The DC point runs first, because the trim decks start from the outputs
+    # that its divider ratios give.
+    logs = {"trim_point": run_deck("trim_point", {}, env, probes)}
+    ratios = spice_run.results(logs["trim_point"], "trim_point")
+    runs = {"enable": {}}
+    for name, code in TRIM_CODES.items():
+        if f"ratio{code}" not in ratios:
+            raise MeasureError(f"trim_point: no divider ratio for code {code}")
+        runs[name] = {
+            "code": code,
+            "vout_start": f"{REFERENCE / ratios[f'ratio{code}']:.4f}",
+            "t_test": f"{REGULATING:.6g}",
+            "drift_window": f"{settling.WINDOW_PERIODS * CLOCK_PERIOD:.6g}",
+        }
+
+    # Every run rewrites the .spiceinit that a starting ngspice reads, so each
+    # deck has a folder of its own. Two at a time leave the cores to the
+    # other benches that signoff runs beside this one.
+    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
+        logs.update(zip(runs, pool.map(lambda item: run_deck(*item, env, probes), runs.items())))
+    for name in TRIM_CODES:
+        levels = spice_run.results(logs[name], name)
+        if not {"earlier", "entry"} <= set(levels):
+            raise MeasureError(f"{name}: the output levels before TEST were not measured")
+        settling.show_drift(f"drift_{name}_mv", levels["entry"] - levels["earlier"])
+
     worst = None
     cpu = 0.0
-    for name, log in logs.items():
+    for name in DECKS:
+        log = logs[name]
         cpu += spice_run.cpu_seconds(log)
+        print(f"CPU of {name}: {spice_run.cpu_seconds(log):.4g} s")
         found = ratings.margins(limits, read_extremes(log, pairs, name))
         least = min(found, key=lambda item: item[0])
         margin, limit, seen = least

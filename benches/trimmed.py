@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from pathlib import Path
@@ -7,54 +8,31 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+import settling  # noqa: E402
 import spice_run  # noqa: E402
-from measure import CLOCK_PERIOD, MeasureError  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+TRIM_DECK = ROOT / "benches" / "trim_dc.sp"
+LOOP_DECK = ROOT / "benches" / "trimmed_loop.sp"
 TARGET = 10.0
 NOMINAL_CODE = 16
 CODES = range(32)
+# load and length of each closed-loop run
+LOADS = {"0ua": (0.0, 1.7e-6), "200ua": (200e-6, 1.8e-6)}
+
+# production trim runs at room temperature and nominal supply
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
 TRIM_VDD18 = 1.8
-STEP_TIME = 7.5e-6
-FINAL_PERIODS = 10
 
-# The tester's state: EN high, TEST high (pump stopped, amplifier open loop),
-# VOUT forced. The amplifier output PRE is compared with VREF by the comparator,
-# so the output at which PRE crosses VREF is the one the loop would hold.
-TRIM_DECK = """trimmed, DC trim at 27 C and 3.3 V
-.include {header}
-.include {netlist}
-.param code=16
-.include {root}/benches/trim_state.spice
+BALANCE_ERROR = 1e-3
+SELECTOR_SLOPE = 2.05  # soft minimum of the LDO's reference, in kT/q
+BOLTZMANN_VOLT = 8.617e-5  # k/q, V/K  # PRE - VREF left by the servo, V
 
-.control
-{codes}
-{balance}
-.endc
-.end
-"""
-
-TRANSIENT_DECK = """trimmed, closed loop at the corner with code {code}
-.include {header}
-.include {netlist}
-.param t_enable=0.1u t_disable=1 t_reference=1 reference_step=0 t_test=1 t_test_end=2 code={code}
-.include {root}/benches/stimulus.spice
-
-* STIMULATOR LOAD
-iload vout 0 pwl(0 0 {step} 0 {step_end} 200u)
-
-.tran 1n 10.5u
-.control
-save v(vout)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt v(vout)
-.endc
-.end
-"""
+# The divider ratio that the closed loop sees must be the one the trim
+# saw. Samples differ by about 3e-3, and the trim bench prints six digits.
+RATIO_AGREEMENT = 1e-4
 
 
 def trim_header(header):
@@ -67,68 +45,112 @@ def trim_header(header):
     return text
 
 
-def trim_codes(env, folder):
-    header = folder / "header_trim.spice"
-    header.write_text(trim_header(env["SIGNOFF_HEADER"]))
-
-    # VFB is the selected tap with no DC current in the tap tree, so one
-    # operating point gives the ratio of every code: code c selects tap 31 - c
-    ratio_steps = ["op"]
-    for code in CODES:
-        tap = 31 - code
-        ratio_steps.append(f'let ratio = v("xdut.xdiv.t[{tap}]") / v(vout)')
-        ratio_steps.append(f'echo "result ratio{code}=$&ratio"')
-    ratio_steps.append('let selected = v(xdut.vfb) / v(vout)')
-    ratio_steps.append('echo "result selected=$&selected"')
-    balance = "\n".join([
-        "dc vforce 9.5 10.5 10m",
-        "meas dc balance find v(vout) when v(xdut.pre)=v(vref) cross=1",
-        'echo "result balance=$&balance"',
-    ])
-    deck = TRIM_DECK.format(
-        header=header, netlist=env["SIGNOFF_NETLIST"], root=ROOT,
-        codes="\n".join(ratio_steps), balance=balance,
-    )
-    log = spice_run.run(deck, "trim", folder)
-    found = spice_run.results(log, "trim")
-    ratios = np.array([found[f"ratio{code}"] for code in CODES])
+def divider_ratios(found):
+    """Ratio VFB / VOUT of every code; code c selects tap 31 - c."""
+    ratios = np.array([found[f"tap{31 - code}"] for code in CODES])
     if np.any(np.diff(ratios) >= 0):
         raise MeasureError("the divider ratio does not fall with the code")
-    if abs(found["selected"] - ratios[NOMINAL_CODE]) > 1e-4 * ratios[NOMINAL_CODE]:
+    if abs(found["selected"] - ratios[NOMINAL_CODE]) > RATIO_AGREEMENT * ratios[NOMINAL_CODE]:
         raise MeasureError("VFB is not the tap that code 16 selects")
+    return ratios
 
-    # the amplifier balances at a fixed VFB whatever the code
-    untrimmed = found["balance"]
-    outputs = untrimmed * ratios[NOMINAL_CODE] / ratios
+
+def choose_code(balance, ratios):
+    """Code whose output lies nearest the target, from the balance found at
+    the nominal code; the amplifier balances at one VFB whatever the code."""
+    outputs = balance * ratios[NOMINAL_CODE] / ratios
     code = int(np.argmin(np.abs(outputs - TARGET)))
-    return code, untrimmed, outputs[code], spice_run.cpu_seconds(log)
+    spare = min(code - CODES[0], CODES[-1] - code)
+    return code, spare, float(outputs[code])
 
 
-def closed_loop(env, folder, code):
-    deck = TRANSIENT_DECK.format(
-        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
-        code=code, step=STEP_TIME, step_end=STEP_TIME + 10e-9,
+def trim(env, folder, header):
+    deck = spice_run.deck_from(TRIM_DECK, header, env["SIGNOFF_NETLIST"], code=NOMINAL_CODE)
+    log = spice_run.run(deck, "trim_dc", folder / "trim_dc")
+    found = spice_run.results(log, "trim_dc")
+    if not (abs(found["residual"]) < BALANCE_ERROR and 9 < found["balance"] < 11):
+        raise MeasureError(
+            f"the trim servo did not balance: PRE - VREF = {1e3 * found['residual']:.3g} mV "
+            f"at VOUT = {found['balance']:.4g} V")
+    return found, spice_run.cpu_seconds(log)
+
+
+def corner_start(header):
+    """The starting state's corner figures: MIM density against 2 fF/um2, read
+    from the kit's capacitor parameters that the header includes, and the
+    slope of the LDO's reference selector, about 2 kT/q. Reading the density
+    inside the deck would evaluate a random draw again and shift the
+    mismatch of every device after it."""
+    text = Path(header).read_text()
+    found = re.findall(r"^\.include\s+(\S*parameters_cap_\w+\.spice)\s*$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError("the header does not include one capacitor parameter file")
+    density = re.findall(r"^\.param\s+sw_cap_mim_ca\s*=\s*\{2e-15\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\}",
+                         Path(found[0]).read_text(), flags=re.MULTILINE)
+    factor = re.findall(r"^\.param\s+corner_factor\s*=\s*([-+0-9.eE]+)\s*$", text, flags=re.MULTILINE)
+    if len(density) != 1 or len(factor) != 1:
+        raise MeasureError("cannot read the corner's MIM density")
+    mim_scale = (2e-15 + float(factor[0]) * float(density[0])) / 2e-15
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise MeasureError("not run by signoff: SIGNOFF_TEMP unset")
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    return {"mim_scale": f"{mim_scale:.5g}", "ldo_slope": f"{SELECTOR_SLOPE * BOLTZMANN_VOLT * temperature:.4g}"}
+
+
+def closed_loop(env, folder, code, expected, load, current, stop):
+    deck = spice_run.deck_from(
+        LOOP_DECK, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+        code=code, vout_start=f"{expected:.4f}", iload=f"{current:g}", stop=f"{stop:g}",
+        **corner_start(env["SIGNOFF_HEADER"]),
     )
-    log = spice_run.run(deck, "loop", folder)
-    data = measure.read_wrdata(folder / "loop.txt", ["v(vout)"])
+    run_folder = folder / f"loop_{load}"
+    log = spice_run.run(deck, "loop", run_folder)
+    data = measure.read_wrdata(run_folder / "loop.txt", ["v(vout)", "v(xdut.vfb)"])
     time, vout = data["time"], data["v(vout)"]
-    window = FINAL_PERIODS * CLOCK_PERIOD
-    before = measure.interval_mean(time, vout, STEP_TIME - window, STEP_TIME)
-    after = measure.interval_mean(time, vout, time[-1] - window, time[-1])
-    return before, after, spice_run.cpu_seconds(log)
+    ratio = data["v(xdut.vfb)"][0] / vout[0]
+    level, drift = settling.level_and_drift(time, vout, time[-1])
+    return level, drift, ratio, spice_run.cpu_seconds(log)
 
 
 def main():
     env = spice_run.environment()
     folder = Path(env["SIGNOFF_DIR"])
-    code, untrimmed, expected, trim_cpu = trim_codes(env, folder)
-    no_load, full_load, loop_cpu = closed_loop(env, folder, code)
+
+    # CODE FROM THE DC BENCH
+    trim_file = folder / "header_trim.spice"
+    trim_file.write_text(trim_header(env["SIGNOFF_HEADER"]))
+    found, cpu = trim(env, folder, trim_file)
+    ratios = divider_ratios(found)
+    untrimmed = found["balance"]
+    code, spare, expected = choose_code(untrimmed, ratios)
+    offset = found["feedback"] - found["reference"]
+
+    # the same blocks at the corner's own temperature and supply, for the
+    # ratio that the closed loop must share
+    corner, corner_cpu = trim(env, folder / "corner", env["SIGNOFF_HEADER"])
+    corner_ratio = divider_ratios(corner)[code]
+    cpu += corner_cpu
+
+    # CLOSED LOOP AT EACH LOAD
+    levels = {}
+    for load, (current, stop) in LOADS.items():
+        level, drift, ratio, loop_cpu = closed_loop(env, folder, code, expected, load, current, stop)
+        cpu += loop_cpu
+        if abs(ratio - corner_ratio) > RATIO_AGREEMENT * corner_ratio:
+            raise MeasureError(
+                f"the closed loop's divider ratio {ratio:.7g} differs from the trim bench's "
+                f"{corner_ratio:.7g}, so the two runs do not share their mismatch")
+        settling.show_drift(f"drift_{load}_mv", drift)
+        levels[load] = level
+
+    print(f"amp_offset_mv = {1e3 * offset:.4g}")
     print(f"code = {code}")
+    print(f"spare_codes = {spare}")
     print(f"vout_expected_v = {expected:.5g}")
     print(f"vout_untrimmed_v = {untrimmed:.5g}")
-    print(f"vout_0ua_v = {no_load:.5g}")
-    print(f"vout_200ua_v = {full_load:.5g}")
-    print(f"cpu_s = {trim_cpu + loop_cpu:.4g}")
+    print(f"vout_0ua_v = {levels['0ua']:.5g}")
+    print(f"vout_200ua_v = {levels['200ua']:.5g}")
+    print(f"cpu_s = {cpu:.4g}")
 
 
 if __name__ == "__main__":

@@ -152,3 +152,276 @@ Second reading
        forced 10.0 V has settled; trim_cosim runs in the tester's order with
        a delay between TEST rising and the force. Not built yet.
      - pending ``trim_search`` and ``trim_cosim``
+
+Repairs of the first cut
+------------------------
+
+The first cut (CI of 7a60c63) was read again against the specification. Each
+repair below has its failing case, the fix and the run that covers it. Runs
+named "before CI" are single benches at one corner on the design as
+committed here, with the extracted pump core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - Start-up overshoot at light load: the no-load enable peaked near
+       10.6 V at typical, and the 200 uA start-up at slow_cold reached
+       10.42 V. VREF_LDO wound up to its clamp while the pump lagged the
+       soft-start ramp.
+     - serious
+     - A minimum NMOS beside every PMOS tap gate of the divider, so VFB
+       follows VOUT from zero; a soft-start step of 1/300 of VDD per clock
+       period; the VREF_LDO clamp stacked under SS. In the CI run of the
+       README the no-load peaks are 9.994 to 10.018 V and the 200 uA
+       start-up peaks 9.995 to 10.070 V over the three corners.
+     - ``no_load.peak_v`` (row ``startup_peak_no_load`` of the project's
+       own, at most 10.5 V) and ``startup.peak_v`` at every corner, and at
+       four crossings (``doc/crossings.rst``)
+   * - V2
+     - Device ratings: a switch drain forward-biases its p-well by about
+       1.1 V at start-up, and the DC point of trim entry put 5.26 to 5.78 V
+       on a stage-2 MIM.
+     - serious
+     - Not closed. Four attempts are recorded in ``doc/failures.rst``. The
+       well junctions now conduct in simulation (``pump_wells``), and the
+       start-up forward bias stays near 1.09 V, and the trim-entry point
+       still puts 5.80 V on a pump MIM at fast_hot.
+     - ``stress.margin_v``, pending ``device_ratings``
+   * - V3
+     - The VIN window: regulation at 200 uA needs VIN within about 70 mV of
+       the 2.4 V clamp at fast_hot, and the stage-2 MIM sees 2 VIN.
+     - serious
+     - ``steady`` prints VIN, its margin to the clamp and the highest
+       voltage on a pumping MIM, with rows of the project's own that keep
+       both margins positive. Before CI at fast_hot with the extracted core:
+       VIN 2.344 V, 56 mV to the clamp, MIM 4.41 V, and 71 mV and 4.38 V
+       after the repairs of V5 (CI run of the README). Series MIM on stage 2
+       was not taken, because its area and plate stray cost the efficiency
+       that fast_hot lacked then. Mismatch is not applied in ``steady``.
+     - ``steady.vin_clamp_margin_v`` and ``steady.mim_margin_v`` at every
+       corner
+   * - V4
+     - pump_equation at fast_hot and 200 uA: 5.53 % against 5 %.
+     - serious
+     - Not closed. With the extracted core it was 6.61 %, and 5.91 % with
+       the stacked MIM and the phase drivers of V5 (CI run of the README).
+       The attempts are recorded in ``doc/failures.rst``.
+     - ``pump_alone.error_pct``, pending ``pump_equation``
+   * - V5
+     - Efficiency margin: 28.6 % at fast_hot, and about 0.8 mA of the
+       1.84 mA at 200 uA is overhead.
+     - serious
+     - ``no_load`` prints the supply current by block from zero-volt meters
+       in a copy of the top level that the bench writes. The extracted core
+       doubled the pump's switched stray and took fast_hot to 26.4 %. Three
+       changes brought it back: stacked MIM (bottom plate on PH1 from 0.60 to
+       0.35 pF), the phase drivers' NMOS at 112 um (phases cross at
+       mid-swing), and the bias and amplifier currents halved (LDO, amplifier
+       and bias from 0.183 to 0.081 mA at fast_hot). fast_hot is 29.8 % and
+       typical 33.8 % (CI run of the README); the 40 % stretch is missed.
+     - ``no_load`` breakdown, ``steady.eff_pct``, pending ``efficiency``
+   * - V6
+     - CI time: 34 minutes and 260 CPU minutes, most of it in the closed
+       loops from a full enable.
+     - moderate
+     - ``trimmed``, ``outer_step`` and the trim decks of ``stress`` start
+       from ``benches/regulating.spice`` near their settled state, and each
+       fails if its output still drifts (``benches/settling.py``). Start-up
+       itself stays in ``startup``, ``no_load`` and the stress enable deck.
+     - the CPU table of the README
+   * - V7
+     - The VREF_LDO clamp and the LDO's current limit are loops while they
+       act, and their stability was not shown.
+     - moderate
+     - ``clamp_loop`` and ``limit_loop`` break each at its sense node and
+       print the loop gain, with rows of the project's own at 45 deg. The
+       limit loop oscillated and got 3 pF with a 1.3 kohm zero resistor on
+       its sense node. The least margins are 72 deg for the limit with VIN
+       shorted and 98 deg for the clamp, both at fast_hot (CI run of the
+       README).
+     - ``limit_loop`` and ``clamp_loop`` at every corner
+   * - V8
+     - ``ldo_loop`` inferred the loop gain from the closed-loop response,
+       which holds only if the reference and feedback paths share their
+       frequency response.
+     - moderate
+     - Tian's two injections at FB with the same pump load; the closed-loop
+       figure is printed beside it as a cross-check.
+     - ``ldo_loop`` and ``tests/test_loop_gain.py``
+
+Review of the v0.2 changes
+--------------------------
+
+The changes above were given, with the specification, to a reviewer who had
+not worked on them. The reviewer read the diff of the schematics, the top
+level and the benches that start from the regulating state, and ran
+``no_load`` and ``startup`` at fast_hot and slow_cold, some on a copy with
+linear well capacitors. ``layout/pump_core.tcl``, the loop-gain scripts and
+the unit tests were not read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The first level-1 well cards stopped every supply run at fast_hot,
+       0.319 us after the start, with a timestep too small.
+     - serious
+     - Bottom and sidewall of each junction as two level-1 diodes. ``no_load``
+       at fast_hot then runs to the end (peak 10.02 V on the schematic core).
+     - every supply bench at fast_hot
+   * - C2
+     - The MIM bottom plates left the simulated supply with the split of
+       the core, so efficiency and no-load current read high.
+     - serious
+     - The supply simulates the extracted core (layout key of
+       ``pump_core``). Efficiency at fast_hot fell to 26.4 % and was brought
+       back by the repairs of V5.
+     - ``steady.eff_pct``, ``no_load.idd_ma``
+   * - C3
+     - ``regulating.spice`` starts SS at VDD, where the stacked clamp is
+       fully on. After a real enable SS may stop lower, and the clamp could
+       leak into regulation at 200 uA.
+     - moderate (estimated)
+     - Not changed. The 200 uA start-up from a full enable regulates at
+       9.982 V at slow_cold before CI, which a leaking clamp would pull
+       down. The trimmed rows do not see this case.
+     - ``startup.vout_v`` at every corner
+   * - C4
+     - No bench enables a mismatch sample at its trimmed code, so the peak
+       from enable is not judged with mismatch.
+     - moderate
+     - Not run yet. The peaks at nominal leave 0.48 V to the limit.
+     - open
+   * - C5
+     - The soft-start ramp is faster at 3.6 V, where VIN has the least
+       headroom.
+     - minor
+     - The fast_hot peaks are 10.02 V. At ff, 85 C and 3.0 V
+       (``make crossings``) the 200 uA start-up peaks at 9.975 V and
+       settles in 4.31 us.
+     - ``startup`` and ``no_load`` at fast_hot; ``make crossings``
+   * - C6
+     - The 3 pF on the limit's sense node lets the 200 pF on VIN draw up to
+       17 mA for about 10 ns at enable, and R7 was drawn at W = 1 um, no
+       width of the kit's.
+     - moderate
+     - R7 moved to W = 1.41 um, L = 4.23 um (3 squares). The inrush is not
+       limited and no transient bench shorts VIN yet.
+     - ``limit_loop``; inrush open
+   * - C7
+     - The level-1 cards drop the capacitance temperature coefficients and
+       model no parasitic bipolar, and Magic's own well capacitance adds to
+       the cards' once the core is extracted.
+     - moderate
+     - Not changed. The double count adds well capacitance, which is
+       pessimistic for efficiency. The forward-bias row is read as a
+       voltage against 0.3 V, with no credit for the clamp.
+     - ``stress.margin_v``
+   * - C8
+     - Zero-volt meters sat in the delivered top level.
+     - minor
+     - Moved into a copy of the top level that ``benches/no_load.py``
+       writes in its run folder.
+     - ``tests/test_no_load.py``, ``no_load``
+   * - C9
+     - The divider's NMOS gates see 1.95 V at fast_hot against their
+       1.95 V rating, as the PMOS gates did before.
+     - minor
+     - Not changed. The thin-oxide rating is read by the stress bench.
+     - ``stress.margin_v``
+
+Review of the stacked MIM
+-------------------------
+
+Each pumping capacitor became a cap_mim_m3_1 with a cap_mim_m3_2 stacked
+over it, at half the unit count, to halve the bottom plate on the driven
+nodes. The change and the specification were given to a reviewer who had not
+worked on it. The reviewer read the schematic, the layout script, the GDS
+and the extracted netlist with KLayout's Python module, and ran
+``pump_core_equation`` at fast_hot once. No DRC, extraction or stress run was
+made by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - Every lower top-plate contact lay under cap2m, against rule cap2m.8,
+       which neither DRC deck checks.
+     - serious
+     - Contact strip at the plate's edge, upper device narrowed beside it.
+       A KLayout query finds no via3 within 0.14 um of cap2m.
+     - the query (not part of CI); DRC and LVS of ``pump_core.toml``
+   * - M2
+     - Each metal5 half joined its node through a single via3 and via4, on
+       a stage that carries about 0.3 mA.
+     - moderate
+     - Via fields of 8 to 112 cuts at every join. No electromigration table
+       is on this machine, so the current density was not checked.
+     - LVS of ``pump_core.toml``; electromigration open
+   * - M3
+     - Magic extracts metal4 over the lower capm and metal5 over the upper
+       cap2m as overlap beside each stage, about 2.4 % of the pumping
+       capacitance that the silicon does not have.
+     - moderate
+     - Not changed. The reviewer's estimate is that the pump-equation error
+       reads about 0.26 points low and the load-step droop up to 26 mV low.
+       No row changes its verdict on it.
+     - ``pump_alone``, ``pump_core_equation``
+   * - M4
+     - Power-down with VOUT held up by the divider is simulated for 2 us
+       only, while the trim-entry point already puts 4.78 to 5.80 V on a
+       pump MIM.
+     - moderate
+     - Not run. The trim-entry point is part of the pending
+       ``device_ratings`` row; a power-down DC point is not built.
+     - ``stress`` (trim point); power-down point open
+   * - M5
+     - The 5.0 V rating of cap_mim_m3_2 was assumed.
+     - minor
+     - The SkyWater PDK documentation (Device Details, MiM capacitor) gives
+       0 to 5.0 V for both constructions and allows stacking, as the
+       reviewer read it. ``benches/ratings.py`` rates both at 5.0 V.
+     - ``stress.margin_v``
+   * - M6
+     - The kit models both films with the same parameters, so their
+       difference is not simulated.
+     - minor
+     - Not changed. The two halves are in parallel, so a difference between
+       the films narrows the spread.
+     - none
+   * - M7
+     - Metal5 now covers the arrays and carries the phases.
+     - minor
+     - Not changed. The macro's abstract must block metal5 over the core
+       when it is built.
+     - open
+   * - M8
+     - Antennas are not checked by signoff.
+     - minor
+     - Not changed. The switch gates join their drains below metal4.
+     - open
+   * - M9
+     - The two branches could differ.
+     - minor
+     - They match: the extracted pumping capacitors agree within 0.01 fF
+       and the strays within 1 fF.
+     - ``signoff extract``

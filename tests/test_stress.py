@@ -57,6 +57,27 @@ def test_flatten_refuses_an_unrated_element():
         netlist.flatten(netlist.read_subcircuits(text), "bad", "x", {"a": "a"})
 
 
+def test_flatten_rates_a_well_junction():
+    text = ".subckt wells VSS PW DN\ndpw PW DN pump_pw2dn area=1e-10\n.ends\n"
+    devices = netlist.flatten(netlist.read_subcircuits(text), "wells", "x", {"vss": "0", "pw": "pw", "dn": "dn"})
+    assert [(device.path, device.model, device.nodes) for device in devices] == [
+        ("x.dpw", "junction", {"a": "pw", "c": "dn"})]
+    found = {limit.what: limit for limit in ratings.limits_of(devices[0])}
+    assert found["well forward"].high == "pw" and found["well forward"].limit == ratings.FORWARD
+
+
+def test_flatten_refuses_a_diode_of_another_card():
+    text = ".subckt bad A\nd1 A 0 someother area=1e-12\n.ends\n"
+    with pytest.raises(MeasureError):
+        netlist.flatten(netlist.read_subcircuits(text), "bad", "x", {"a": "a"})
+
+
+def test_flatten_refuses_a_source():
+    text = ".subckt bad A\nv1 A 0 0\n.ends\n"
+    with pytest.raises(MeasureError):
+        netlist.flatten(netlist.read_subcircuits(text), "bad", "x", {"a": "a"})
+
+
 def test_flatten_refuses_a_port_count_mismatch():
     text = ".subckt top A\nx1 A 0 leaf\n.ends\n"
     with pytest.raises(MeasureError):
@@ -131,3 +152,51 @@ def test_quoted_expressions_are_one_token():
     ])
     devices = netlist.flatten(netlist.read_subcircuits(text), "q", "x", {"a": "a", "b": "b"})
     assert devices[0].nodes == {"d": "a", "g": "b", "s": "0", "b": "0"}
+
+
+def test_probes_save_every_node_and_measure_every_pair():
+    pairs = [("a", "b"), ("c", "0")]
+    text = stress.probes_include(["a", "b", "c"], pairs)
+    saved = [word for line in text.splitlines() if line.startswith((".save", "+"))
+             for word in line.split()[1:]]
+    assert saved == ["a", "b", "c"]
+    control = text.split(".control\n")[1].split(".endc")[0]
+    assert control.index('v("a") - v("b")') < control.index('echo "pair 0') < control.index('v("c") - 0')
+    assert 'echo "pair 1' in control
+
+
+def test_setup_include_puts_models_and_cells_ahead_of_the_parameters():
+    text = stress.setup_include("/run/header.spice", "/run/cells.spice", {"code": 31, "vout_start": "10.2954"})
+    assert text.splitlines() == [
+        ".include /run/header.spice", ".include /run/cells.spice", ".param code=31 vout_start=10.2954"]
+
+
+def test_every_deck_includes_its_setup_first_and_its_probes():
+    for name, deck in stress.DECKS.items():
+        includes = [line.split()[1] for line in (stress.ROOT / "benches" / deck).read_text().splitlines()
+                    if line.startswith(".include")]
+        assert includes[0] == stress.SETUP, name
+        assert includes[-1] == stress.PROBES, name
+
+
+def test_run_deck_refuses_a_missing_deck_or_include(tmp_path, monkeypatch):
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path / "run")}
+    monkeypatch.setattr(stress, "ROOT", tmp_path)
+    with pytest.raises(MeasureError):
+        stress.run_deck("enable", {}, env, "")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / stress.DECKS["enable"]).write_text(
+        f"title\n.include {stress.SETUP}\n.tran 1n 1u\n.end\n")
+    with pytest.raises(MeasureError):
+        stress.run_deck("enable", {}, env, "")
+    assert not (tmp_path / "run").exists()
+
+
+def test_point_deck_reads_the_tap_of_each_trim_code():
+    lines = (stress.ROOT / "benches" / stress.DECKS["trim_point"]).read_text().splitlines()
+    ratios = {}
+    for index, line in enumerate(lines):
+        if line.startswith("let ratio ="):
+            tap = line.split('"')[1]
+            ratios[lines[index + 1].split("result ")[1].split("=")[0]] = tap
+    assert ratios == {f"ratio{code}": f"xdut.xdiv.t[{31 - code}]" for code in stress.TRIM_CODES.values()}

@@ -9,13 +9,13 @@ T {Start-up} 580 -520 0 0 0.4 0.4 {}
 T {Power-down} 980 -520 0 0 0.4 0.4 {}
 T {Outputs} 1380 -520 0 0 0.4 0.4 {}
 T {K = 4 against M1} 240 -170 0 0 0.2 0.2 {}
-T {56 um at 1 um wide, about 19 kohm,
-sets 5 uA per branch at typical} 240 -60 0 0 0.2 0.2 {}
+T {110 um at 1 um wide, about 37 kohm,
+sets 3 uA per branch at typical} 240 -60 0 0 0.2 0.2 {}
 T {L = 2 um for output resistance
 against the 3.0 to 3.6 V supply} 440 -460 0 0 0.2 0.2 {}
 T {weak pull-up, under 0.1 uA
 once the core runs} 840 -460 0 0 0.2 0.2 {}
-T {5 uA sinks, copies of M1} 1440 -130 0 0 0.2 0.2 {}
+T {3 uA sinks, copies of M1} 1440 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -400 0 0 {name=M3 W=8 L=2 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=PB}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 220 -230 0 1 {name=l13 lab=PB}
 C {lab_pin.sym} 180 -200 0 0 {name=l14 lab=NB}
 C {lab_pin.sym} 220 -170 0 1 {name=l15 lab=RS}
 C {lab_pin.sym} 220 -200 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 -60 0 0 {name=R1 W=1 L=56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -60 0 0 {name=R1 W=1 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -90 0 0 {name=l17 lab=RS}
 C {lab_pin.sym} 200 -30 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 180 -60 0 0 {name=l19 lab=VSS}

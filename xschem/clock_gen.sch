@@ -18,7 +18,9 @@ T {weak cross-coupled pairs hold
 the two paths complementary} 640 -780 0 0 0.2 0.2 {}
 T {skewed pre-drivers: each output device turns off fast and on slow,
 a gap of about 0.2 ns, so the final stage never conducts through} 1040 -1300 0 0 0.2 0.2 {}
-T {final stage about 20 ohm, below the pump switches} 1840 -1300 0 0 0.2 0.2 {}
+T {final stage about 20 ohm, below the pump switches; the NMOS is held to 112 um
+so each phase falls as the other rises (at 160 um the highs overlapped by 0.12 ns
+at fast_hot, which cost pump output and drew more from the phases)} 1840 -1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -1200 0 0 {name=M1 W=4 L=0.5 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -1230 0 1 {name=sM1 lab=VIN}
 C {lab_pin.sym} -20 -1200 0 0 {name=gM1 lab=CLK}
@@ -124,7 +126,7 @@ C {lab_pin.sym} 1820 -1230 0 1 {name=sM21 lab=VIN}
 C {lab_pin.sym} 1780 -1200 0 0 {name=gM21 lab=GP1}
 C {lab_pin.sym} 1820 -1170 0 1 {name=dM21 lab=PH1}
 C {lab_pin.sym} 1820 -1200 0 1 {name=bM21 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -1060 0 0 {name=M22 W=160 L=0.5 nf=16 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -1060 0 0 {name=M22 W=112 L=0.5 nf=14 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 -1090 0 1 {name=dM22 lab=PH1}
 C {lab_pin.sym} 1780 -1060 0 0 {name=gM22 lab=GN1}
 C {lab_pin.sym} 1820 -1030 0 1 {name=sM22 lab=VSS}
@@ -174,7 +176,7 @@ C {lab_pin.sym} 1820 -430 0 1 {name=sM31 lab=VIN}
 C {lab_pin.sym} 1780 -400 0 0 {name=gM31 lab=GP2}
 C {lab_pin.sym} 1820 -370 0 1 {name=dM31 lab=PH2}
 C {lab_pin.sym} 1820 -400 0 1 {name=bM31 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -260 0 0 {name=M32 W=160 L=0.5 nf=16 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -260 0 0 {name=M32 W=112 L=0.5 nf=14 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 -290 0 1 {name=dM32 lab=PH2}
 C {lab_pin.sym} 1780 -260 0 0 {name=gM32 lab=GN2}
 C {lab_pin.sym} 1820 -230 0 1 {name=sM32 lab=VSS}

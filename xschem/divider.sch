@@ -21,9 +21,9 @@ T {C_tap / C_ff = 2.2 Mohm / 0.30 Mohm,
 flat ratio from DC to past 2 MHz} 440 -560 0 0 0.2 0.2 {}
 T {estimated bottom-plate parasitics,
 0.6 % of each MIM} 440 -320 0 0 0.2 0.2 {}
-T {PMOS pass gates only: the taps sit near 1.2 V,
-where an NMOS has under 0.75 V of drive,
-so it would add leakage and nothing else} 840 -900 0 0 0.2 0.2 {}
+T {PMOS pass gates carry the taps near 1.2 V;
+the minimum NMOS beside each one keeps VFB defined
+while VOUT is still under about 4 V at start-up} 840 -900 0 0 0.2 0.2 {}
 T {tap = 31 - code, so a higher code
 raises VOUT; TRIM high picks the even side} 840 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -800 0 0 {name=RU[7:0] W=0.35 L=274.3 model=res_high_po spiceprefix=X mult=1}
@@ -128,3 +128,54 @@ C {iopin.sym} -300 -870 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -840 0 0 {name=p3 lab=VDD18}
 C {ipin.sym} -300 -810 0 0 {name=p4 lab=TRIM[4:0]}
 C {opin.sym} -220 -900 0 0 {name=p5 lab=VFB}
+C {sky130_fd_pr/nfet_01v8.sym} 800 460 0 0 {name=NA0[15:0] W=0.42 L=0.15 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 430 0 1 {name=l1000 lab=T[30:0:2]}
+C {lab_pin.sym} 780 460 0 0 {name=l1001 lab=TRIMT[0]}
+C {lab_pin.sym} 820 490 0 1 {name=l1002 lab=A[15:0]}
+C {lab_pin.sym} 820 460 0 1 {name=l1003 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 460 0 0 {name=NA1[15:0] W=0.42 L=0.15 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 430 0 1 {name=l1004 lab=T[31:1:2]}
+C {lab_pin.sym} 980 460 0 0 {name=l1005 lab=TRIMB[0]}
+C {lab_pin.sym} 1020 490 0 1 {name=l1006 lab=A[15:0]}
+C {lab_pin.sym} 1020 460 0 1 {name=l1007 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 620 0 0 {name=NB0[7:0] W=0.42 L=0.15 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 590 0 1 {name=l1008 lab=A[14:0:2]}
+C {lab_pin.sym} 780 620 0 0 {name=l1009 lab=TRIMT[1]}
+C {lab_pin.sym} 820 650 0 1 {name=l1010 lab=B[7:0]}
+C {lab_pin.sym} 820 620 0 1 {name=l1011 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 620 0 0 {name=NB1[7:0] W=0.42 L=0.15 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 590 0 1 {name=l1012 lab=A[15:1:2]}
+C {lab_pin.sym} 980 620 0 0 {name=l1013 lab=TRIMB[1]}
+C {lab_pin.sym} 1020 650 0 1 {name=l1014 lab=B[7:0]}
+C {lab_pin.sym} 1020 620 0 1 {name=l1015 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 780 0 0 {name=NC0[3:0] W=0.42 L=0.15 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 750 0 1 {name=l1016 lab=B[6:0:2]}
+C {lab_pin.sym} 780 780 0 0 {name=l1017 lab=TRIMT[2]}
+C {lab_pin.sym} 820 810 0 1 {name=l1018 lab=C[3:0]}
+C {lab_pin.sym} 820 780 0 1 {name=l1019 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 780 0 0 {name=NC1[3:0] W=0.42 L=0.15 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 750 0 1 {name=l1020 lab=B[7:1:2]}
+C {lab_pin.sym} 980 780 0 0 {name=l1021 lab=TRIMB[2]}
+C {lab_pin.sym} 1020 810 0 1 {name=l1022 lab=C[3:0]}
+C {lab_pin.sym} 1020 780 0 1 {name=l1023 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 460 0 0 {name=ND0[1:0] W=0.42 L=0.15 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 430 0 1 {name=l1024 lab=C[2:0:2]}
+C {lab_pin.sym} 1180 460 0 0 {name=l1025 lab=TRIMT[3]}
+C {lab_pin.sym} 1220 490 0 1 {name=l1026 lab=D[1:0]}
+C {lab_pin.sym} 1220 460 0 1 {name=l1027 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 460 0 0 {name=ND1[1:0] W=0.42 L=0.15 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 430 0 1 {name=l1028 lab=C[3:1:2]}
+C {lab_pin.sym} 1380 460 0 0 {name=l1029 lab=TRIMB[3]}
+C {lab_pin.sym} 1420 490 0 1 {name=l1030 lab=D[1:0]}
+C {lab_pin.sym} 1420 460 0 1 {name=l1031 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 620 0 0 {name=NE0 W=0.42 L=0.15 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 590 0 1 {name=l1032 lab=D[0]}
+C {lab_pin.sym} 1180 620 0 0 {name=l1033 lab=TRIMT[4]}
+C {lab_pin.sym} 1220 650 0 1 {name=l1034 lab=VFB}
+C {lab_pin.sym} 1220 620 0 1 {name=l1035 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 620 0 0 {name=NE1 W=0.42 L=0.15 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 590 0 1 {name=l1036 lab=D[1]}
+C {lab_pin.sym} 1380 620 0 0 {name=l1037 lab=TRIMB[4]}
+C {lab_pin.sym} 1420 650 0 1 {name=l1038 lab=VFB}
+C {lab_pin.sym} 1420 620 0 1 {name=l1039 lab=VSS}
+T {Tap tree, NMOS half} 800 100 0 0 0.4 0.4 {}

@@ -38,7 +38,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l12 lab=IB}
 C {lab_pin.sym} 20 0 0 1 {name=l13 lab=VDD}
-T {IB diode, one 5 uA unit} -60 50 0 0 0.2 0.2 {}
+T {IB diode, one 3 uA unit} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 260 0 0 {name=M2
 W=1
 L=0.5
@@ -114,7 +114,7 @@ C {lab_pin.sym} 460 -30 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 420 0 0 0 {name=l27 lab=IB}
 C {lab_pin.sym} 460 30 0 1 {name=l28 lab=TAIL}
 C {lab_pin.sym} 460 0 0 1 {name=l29 lab=VDD}
-T {tail, four units, 20 uA} 380 50 0 0 0.2 0.2 {}
+T {tail, four units, 12 uA} 380 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 260 0 0 {name=M6
 W=80
 L=1
@@ -211,7 +211,7 @@ C {lab_pin.sym} 900 290 0 1 {name=l48 lab=VSS}
 C {lab_pin.sym} 900 260 0 1 {name=l49 lab=VSS}
 T {mirror unit} 820 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 520 0 0 {name=M11
-W=5
+W=7
 L=0.5
 nf=1
 mult=1
@@ -228,11 +228,11 @@ C {lab_pin.sym} 900 490 0 1 {name=l50 lab=PG}
 C {lab_pin.sym} 860 520 0 0 {name=l51 lab=N1}
 C {lab_pin.sym} 900 550 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 900 520 0 1 {name=l53 lab=VSS}
-T {2.5 x M10, 25 uA at balance} 820 570 0 0 0.2 0.2 {}
+T {3.5 x M10, 21 uA at balance} 820 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 780 0 0 {name=M12
-W=20
+W=28
 L=2
-nf=5
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -247,21 +247,21 @@ C {lab_pin.sym} 900 750 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 860 780 0 0 {name=l55 lab=IB}
 C {lab_pin.sym} 900 810 0 1 {name=l56 lab=PG}
 C {lab_pin.sym} 900 780 0 1 {name=l57 lab=VDD}
-T {five units, 25 uA} 820 830 0 0 0.2 0.2 {}
+T {seven units, 21 uA} 820 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1320 0 0 0 {name=R1
 W=0.35
-L=40
+L=60
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1320 -30 0 1 {name=l58 lab=N1}
 C {lab_pin.sym} 1320 30 0 1 {name=l59 lab=NZ}
 C {lab_pin.sym} 1300 0 0 0 {name=l60 lab=VSS}
-T {41k, sets the gain above the zero} 1260 50 0 0 0.2 0.2 {}
+T {58k, sets the gain above the zero} 1260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 260 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 1 {name=l61 lab=NZT}
 C {lab_pin.sym} 1320 290 0 1 {name=l62 lab=PG}
-T {0.5 pF, zero near 7 MHz} 1260 310 0 0 0.2 0.2 {}
+T {0.5 pF, zero near 5 MHz} 1260 310 0 0 0.2 0.2 {}
 C {capa.sym} 1320 520 0 0 {name=C2
 m=1
 value=3.1f
@@ -272,14 +272,14 @@ C {lab_pin.sym} 1320 550 0 1 {name=l64 lab=VSS}
 T {estimated parasitic, C1 bottom plate to substrate} 1260 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1320 780 0 0 {name=R6
 W=0.35
-L=120
+L=240
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1320 750 0 1 {name=l65 lab=NZ}
 C {lab_pin.sym} 1320 810 0 1 {name=l66 lab=NZT}
 C {lab_pin.sym} 1300 780 0 0 {name=l67 lab=VSS}
-T {adds 120k in trim mode} 1260 830 0 0 0.2 0.2 {}
+T {adds 240k in trim mode} 1260 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 1040 0 0 {name=M18
 W=4
 L=0.5
@@ -404,14 +404,14 @@ C {lab_pin.sym} 2220 260 0 1 {name=l94 lab=VDD}
 T {senses 1/300 of M13} 2140 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 520 0 0 {name=R2
 W=0.35
-L=36
+L=33
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2200 490 0 1 {name=l95 lab=SNS}
 C {lab_pin.sym} 2200 550 0 1 {name=l96 lab=VSS}
 C {lab_pin.sym} 2180 520 0 0 {name=l97 lab=VSS}
-T {M15 trips near 6.5 to 8.5 mA} 2140 570 0 0 0.2 0.2 {}
+T {M15 trips near 6 to 9 mA} 2140 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 780 0 0 {name=M15
 W=4
 L=0.5
@@ -433,24 +433,24 @@ C {lab_pin.sym} 2220 780 0 1 {name=l101 lab=VSS}
 T {pulls N1 down over the limit} 2140 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2640 0 0 0 {name=R3
 W=0.35
-L=300
+L=600
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2640 -30 0 1 {name=l102 lab=VIN}
 C {lab_pin.sym} 2640 30 0 1 {name=l103 lab=FB}
 C {lab_pin.sym} 2620 0 0 0 {name=l104 lab=VSS}
-T {300k, 3.7 uA at 2.2 V} 2580 50 0 0 0.2 0.2 {}
+T {600k, 1.8 uA at 2.2 V} 2580 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2640 260 0 0 {name=R4
 W=0.35
-L=300
+L=600
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2640 230 0 1 {name=l105 lab=FB}
 C {lab_pin.sym} 2640 290 0 1 {name=l106 lab=VSS}
 C {lab_pin.sym} 2620 260 0 0 {name=l107 lab=VSS}
-T {300k} 2580 310 0 0 0.2 0.2 {}
+T {600k} 2580 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 520 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2640 490 0 1 {name=l108 lab=FB}
 C {lab_pin.sym} 2640 550 0 1 {name=l109 lab=VIN}
@@ -486,3 +486,17 @@ C {lab_pin.sym} 3060 0 0 0 {name=l115 lab=VIN}
 C {lab_pin.sym} 3100 30 0 1 {name=l116 lab=VSS}
 C {lab_pin.sym} 3100 0 0 1 {name=l117 lab=VSS}
 T {200 pF in inversion} 3020 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1100 0 0 {name=C6 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 1070 0 1 {name=l118 lab=SNS}
+C {lab_pin.sym} 2200 1130 0 1 {name=l119 lab=SNSC}
+T {3 pF, rolls off the limit loop near 300 MHz} 2140 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 1360 0 0 {name=R7
+W=1.41
+L=4.23
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2200 1330 0 1 {name=l120 lab=SNSC}
+C {lab_pin.sym} 2200 1390 0 1 {name=l121 lab=VSS}
+C {lab_pin.sym} 2180 1360 0 0 {name=l122 lab=VSS}
+T {3 squares at a kit width, about 1.3 kohm with its ends: zero near 40 MHz keeps the gain down} 2140 1410 0 0 0.2 0.2 {}

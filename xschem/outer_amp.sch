@@ -55,7 +55,7 @@ C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 440 30 0 1 {name=l7 lab=NBIAS}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=VDD}
-T {2.5 uA} 380 50 0 0 0.2 0.2 {}
+T {1.5 uA} 380 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=MB3
 W=2
 L=2
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=IB}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=NCAS}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VDD}
-T {1.25 uA} 1220 50 0 0 0.2 0.2 {}
+T {0.75 uA} 1220 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 280 0 0 {name=MB5
 W=1
 L=12
@@ -131,7 +131,7 @@ C {lab_pin.sym} 440 250 0 1 {name=l21 lab=PCAS}
 C {lab_pin.sym} 400 280 0 0 {name=l22 lab=NBIAS}
 C {lab_pin.sym} 440 310 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 440 280 0 1 {name=l24 lab=VSS}
-T {1.25 uA} 380 330 0 0 0.2 0.2 {}
+T {0.75 uA} 380 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 280 0 0 {name=MB7
 W=1
 L=6
@@ -170,7 +170,7 @@ C {lab_pin.sym} 20 770 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} -20 800 0 0 {name=l30 lab=IB}
 C {lab_pin.sym} 20 830 0 1 {name=l31 lab=TAIL}
 C {lab_pin.sym} 20 800 0 1 {name=l32 lab=VDD}
-T {10 uA tail, 1.1 V/us into C1} -40 850 0 0 0.2 0.2 {}
+T {6 uA tail, 1.4 V/us into C1} -40 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 800 0 0 {name=M2
 W=12
 L=2
@@ -189,7 +189,7 @@ C {lab_pin.sym} 440 770 0 1 {name=l33 lab=TAIL}
 C {lab_pin.sym} 400 800 0 0 {name=l34 lab=VFB}
 C {lab_pin.sym} 440 830 0 1 {name=l35 lab=FOLD_FB}
 C {lab_pin.sym} 440 800 0 1 {name=l36 lab=TAIL}
-T {43 uS at 5 uA, moderate inversion} 380 850 0 0 0.2 0.2 {}
+T {26 uS at 2 uA, near weak inversion} 380 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 800 0 0 {name=M3
 W=12
 L=2
@@ -247,7 +247,7 @@ C {lab_pin.sym} 20 1370 0 1 {name=l45 lab=FOLD_FB}
 C {lab_pin.sym} -20 1400 0 0 {name=l46 lab=NBIAS}
 C {lab_pin.sym} 20 1430 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 20 1400 0 1 {name=l48 lab=VSS}
-T {8 uA sinks leave 3 uA in each cascode} -40 1450 0 0 0.2 0.2 {}
+T {4.5 uA sinks leave 1.5 uA in each cascode} -40 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 1400 0 0 {name=M6
 W=6
 L=2
@@ -674,22 +674,22 @@ C {lab_pin.sym} 3140 980 0 0 {name=l138 lab=ENVB}
 C {lab_pin.sym} 3180 1010 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 3180 980 0 1 {name=l140 lab=VSS}
 T {Compensation} 1840 1270 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 1400 0 0 {name=R1 W=0.69 L=73 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 1400 0 0 {name=R1 W=0.69 L=146 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 1370 0 1 {name=l141 lab=VREF_LDO}
 C {lab_pin.sym} 1900 1430 0 1 {name=l142 lab=COMP}
 C {lab_pin.sym} 1880 1400 0 0 {name=l143 lab=VSS}
-T {35 kohm, zero at the 0.5 MHz pump pole} 1860 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 1400 0 0 {name=C1 model=cap_mim_m3_1 W=66 L=66 MF=1 spiceprefix=X}
+T {70 kohm, zero at the 0.5 MHz pump pole} 1860 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 1400 0 0 {name=C1 model=cap_mim_m3_1 W=47 L=47 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2320 1370 0 1 {name=l144 lab=COMP}
 C {lab_pin.sym} 2320 1430 0 1 {name=l145 lab=VSS}
-T {8.8 pF, gm over C sets a 1 MHz crossover} 2280 1450 0 0 0.2 0.2 {}
+T {4.4 pF, gm over C sets a 1 MHz crossover} 2280 1450 0 0 0.2 0.2 {}
 T {VREF_LDO clamp} 1840 1570 0 0 0.4 0.4 {}
 T {followers shift VREF_LDO and VREF down by one VGS each;
-150 kohm and 1.25 uA lift the VREF side by 0.19 V} 1880 1640 0 0 0.2 0.2 {}
-T {the pair hands its 10 uA to the sink once VREF_LDO passes
+280 kohm and 0.75 uA lift the VREF side by 0.19 V} 1880 1640 0 0 0.2 0.2 {}
+T {the pair hands its 6 uA to the sink once VREF_LDO passes
 about 1.4 V, where the LDO already holds VIN near 2.4 V;
 it bounds the wind-up of C1 while the pump lags at start} 2700 1640 0 0 0.2 0.2 {}
-T {10 uA tail, more than the amplifier can source} 2700 2200 0 0 0.2 0.2 {}
+T {6 uA tail, more than the amplifier can source} 2700 2200 0 0 0.2 0.2 {}
 T {40 um pair in weak inversion, so 0.25 V below
 the clamp the sink leaks under 20 nA} 3540 2200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 1800 0 0 {name=MCF1 W=2 L=2 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_g5v0d10v5 spiceprefix=X}
@@ -703,7 +703,7 @@ C {lab_pin.sym} 1880 2000 0 0 {name=gMCF2 lab=NBIAS}
 C {lab_pin.sym} 1920 2030 0 1 {name=sMCF2 lab=VSS}
 C {lab_pin.sym} 1920 2000 0 1 {name=bMCF2 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2320 1800 0 0 {name=MCF3 W=2 L=2 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2340 1770 0 1 {name=dMCF3 lab=VDD}
+C {lab_pin.sym} 2340 1770 0 1 {name=dMCF3 lab=CLAMP_STACK}
 C {lab_pin.sym} 2300 1800 0 0 {name=gMCF3 lab=VREF}
 C {lab_pin.sym} 2340 1830 0 1 {name=sMCF3 lab=CLAMP_REF}
 C {lab_pin.sym} 2340 1800 0 1 {name=bMCF3 lab=VSS}
@@ -742,7 +742,16 @@ C {lab_pin.sym} 3600 2170 0 1 {name=dMCS lab=VREF_LDO}
 C {lab_pin.sym} 3560 2200 0 0 {name=gMCS lab=CLAMP_OUT}
 C {lab_pin.sym} 3600 2230 0 1 {name=sMCS lab=VSS}
 C {lab_pin.sym} 3600 2200 0 1 {name=bMCS lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2320 1680 0 0 {name=RC W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2320 1680 0 0 {name=RC W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 1650 0 1 {name=lrc1 lab=CLAMP_HIGH}
 C {lab_pin.sym} 2320 1710 0 1 {name=lrc2 lab=CLAMP_REF}
 C {lab_pin.sym} 2300 1680 0 0 {name=lrc3 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2320 2500 0 0 {name=MCF6 W=2 L=2 nf=1 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2340 2470 0 1 {name=dMCF6 lab=VDD}
+C {lab_pin.sym} 2300 2500 0 0 {name=gMCF6 lab=SS_GATE}
+C {lab_pin.sym} 2340 2530 0 1 {name=sMCF6 lab=CLAMP_STACK}
+C {lab_pin.sym} 2340 2500 0 1 {name=bMCF6 lab=VSS}
+T {stacked on MCF3, so the clamp follows the lower of SS
+and VREF: during the ramp VREF_LDO cannot wind far above
+the ramp while the pump lags it; SS_GATE sits at VDD in
+trim, which leaves the clamp on VREF} 2280 2560 0 0 0.2 0.2 {}

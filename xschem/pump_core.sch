@@ -9,6 +9,26 @@ C {ipin.sym} -400 -1360 0 0 {name=p901 lab=PH1}
 C {ipin.sym} -400 -1320 0 0 {name=p902 lab=PH2}
 C {opin.sym} -340 -1280 0 0 {name=p903 lab=VOUT}
 C {iopin.sym} -400 -1240 0 0 {name=p904 lab=VSS}
+C {iopin.sym} -400 -1200 0 0 {name=p905 lab=DN1}
+C {iopin.sym} -400 -1160 0 0 {name=p906 lab=DN2}
+C {iopin.sym} -400 -1120 0 0 {name=p907 lab=DN3}
+C {iopin.sym} -400 -1080 0 0 {name=p908 lab=DN4}
+C {iopin.sym} -400 -1040 0 0 {name=p909 lab=PWA1}
+C {iopin.sym} -400 -1000 0 0 {name=p910 lab=PWB1}
+C {iopin.sym} -400 -960 0 0 {name=p911 lab=PWA2}
+C {iopin.sym} -400 -920 0 0 {name=p912 lab=PWB2}
+C {iopin.sym} -400 -880 0 0 {name=p913 lab=PWA3}
+C {iopin.sym} -400 -840 0 0 {name=p914 lab=PWB3}
+C {iopin.sym} -400 -800 0 0 {name=p915 lab=PWA4}
+C {iopin.sym} -400 -760 0 0 {name=p916 lab=PWB4}
+C {iopin.sym} -400 -720 0 0 {name=p917 lab=NWA1}
+C {iopin.sym} -400 -680 0 0 {name=p918 lab=NWB1}
+C {iopin.sym} -400 -640 0 0 {name=p919 lab=NWA2}
+C {iopin.sym} -400 -600 0 0 {name=p920 lab=NWB2}
+C {iopin.sym} -400 -560 0 0 {name=p921 lab=NWA3}
+C {iopin.sym} -400 -520 0 0 {name=p922 lab=NWB3}
+C {iopin.sym} -400 -480 0 0 {name=p923 lab=NWA4}
+C {iopin.sym} -400 -440 0 0 {name=p924 lab=NWB4}
 T {Stage 1, Dickson} 0 -1300 0 0 0.5 0.5 {}
 T {Shared deep n-well} 0 -570 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 -450 0 0 {name=M1
@@ -51,12 +71,6 @@ T {deep n-well follower on the
 stage input and output, fast
 enough for the spikes on the
 output node} 620 -390 0 0 0.18 0.18 {}
-C {sky130_fd_pr/diode.sym} 1160 -450 0 0 {name=D1 model=model__parasitic__diode_ps2dn area=432 perim=86 spiceprefix=X}
-C {lab_pin.sym} 1160 -420 0 1 {name=p9 lab=VSS}
-C {lab_pin.sym} 1160 -480 0 1 {name=p10 lab=DN1}
-T {deep n-well to substrate, 432
-um2 and 86 um as drawn
-estimate} 1120 -390 0 0 0.18 0.18 {}
 T {Branch A (PH1)} 0 -1100 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 60 -900 0 0 {name=M3
 W=20
@@ -175,29 +189,16 @@ C {lab_pin.sym} 1340 -900 0 0 {name=p33 lab=A1}
 C {lab_pin.sym} 1380 -900 0 1 {name=p34 lab=NWA1}
 T {n-well follower, charges the
 well only} 1120 -840 0 0 0.18 0.18 {}
-C {capa.sym} 1660 -900 0 0 {name=C1 m=1 value=35f}
-C {lab_pin.sym} 1660 -930 0 1 {name=p35 lab=DN1}
-C {lab_pin.sym} 1660 -870 0 1 {name=p36 lab=PWA1}
-T {p-well to deep n-well at 2 V,
-104 um2 and 42 um, estimate.
-Not the kit pw2dn diode, whose
-series resistance scales to
-picohms and stalls ngspice.} 1620 -840 0 0 0.18 0.18 {}
-C {capa.sym} 1960 -900 0 0 {name=C2 m=1 value=12f}
-C {lab_pin.sym} 1960 -930 0 1 {name=p37 lab=NWA1}
-C {lab_pin.sym} 1960 -870 0 1 {name=p38 lab=VSS}
-T {n-well to substrate, 159 um2
-and 50 um, estimate} 1920 -840 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 -900 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=20 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 -900 0 0 {name=C3 model=cap_mim_m3_1 W=20.7 L=20 MF=10 spiceprefix=X}
 C {lab_pin.sym} 2260 -930 0 1 {name=p39 lab=A1}
 C {lab_pin.sym} 2260 -870 0 1 {name=p40 lab=PH1}
-T {20 units of 20 x 20 um, 16.2
-pF, one seventh of the branch} 2220 -840 0 0 0.18 0.18 {}
-C {capa.sym} 2560 -900 0 0 {name=C4 m=1 value=97f}
-C {lab_pin.sym} 2560 -930 0 1 {name=p41 lab=PH1}
-C {lab_pin.sym} 2560 -870 0 1 {name=p42 lab=VSS}
-T {MIM bottom plate to substrate,
-0.6 % estimate} 2520 -840 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2560 -900 0 0 {name=C4 model=cap_mim_m3_2 W=19 L=20 MF=10 spiceprefix=X}
+C {lab_pin.sym} 2560 -930 0 1 {name=p950 lab=PH1}
+C {lab_pin.sym} 2560 -870 0 1 {name=p951 lab=A1}
+T {10 stacked pairs of 20.7 and 19 um
+by 20 um, 16.2 pF, one seventh of the
+branch. The upper one is narrower to
+keep cap2m clear of the via3 field} 2220 -840 0 0 0.18 0.18 {}
 T {Branch B (PH2)} 0 -200 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 60 0 0 0 {name=M9
 W=20
@@ -316,29 +317,16 @@ C {lab_pin.sym} 1340 0 0 0 {name=p65 lab=B1}
 C {lab_pin.sym} 1380 0 0 1 {name=p66 lab=NWB1}
 T {n-well follower, charges the
 well only} 1120 60 0 0 0.18 0.18 {}
-C {capa.sym} 1660 0 0 0 {name=C5 m=1 value=35f}
-C {lab_pin.sym} 1660 -30 0 1 {name=p67 lab=DN1}
-C {lab_pin.sym} 1660 30 0 1 {name=p68 lab=PWB1}
-T {p-well to deep n-well at 2 V,
-104 um2 and 42 um, estimate.
-Not the kit pw2dn diode, whose
-series resistance scales to
-picohms and stalls ngspice.} 1620 60 0 0 0.18 0.18 {}
-C {capa.sym} 1960 0 0 0 {name=C6 m=1 value=12f}
-C {lab_pin.sym} 1960 -30 0 1 {name=p69 lab=NWB1}
-C {lab_pin.sym} 1960 30 0 1 {name=p70 lab=VSS}
-T {n-well to substrate, 159 um2
-and 50 um, estimate} 1920 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 0 0 0 {name=C7 model=cap_mim_m3_1 W=20 L=20 MF=20 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 0 0 0 {name=C7 model=cap_mim_m3_1 W=20.7 L=20 MF=10 spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 1 {name=p71 lab=B1}
 C {lab_pin.sym} 2260 30 0 1 {name=p72 lab=PH2}
-T {20 units of 20 x 20 um, 16.2
-pF, one seventh of the branch} 2220 60 0 0 0.18 0.18 {}
-C {capa.sym} 2560 0 0 0 {name=C8 m=1 value=97f}
-C {lab_pin.sym} 2560 -30 0 1 {name=p73 lab=PH2}
-C {lab_pin.sym} 2560 30 0 1 {name=p74 lab=VSS}
-T {MIM bottom plate to substrate,
-0.6 % estimate} 2520 60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2560 0 0 0 {name=C8 model=cap_mim_m3_2 W=19 L=20 MF=10 spiceprefix=X}
+C {lab_pin.sym} 2560 -30 0 1 {name=p952 lab=PH2}
+C {lab_pin.sym} 2560 30 0 1 {name=p953 lab=B1}
+T {10 stacked pairs of 20.7 and 19 um
+by 20 um, 16.2 pF, one seventh of the
+branch. The upper one is narrower to
+keep cap2m clear of the via3 field} 2220 60 0 0 0.18 0.18 {}
 T {Stage 2, Dickson} 3000 -1300 0 0 0.5 0.5 {}
 T {Shared deep n-well} 3000 -570 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3660 -450 0 0 {name=M15
@@ -381,12 +369,6 @@ T {deep n-well follower on the
 stage input and output, fast
 enough for the spikes on the
 output node} 3620 -390 0 0 0.18 0.18 {}
-C {sky130_fd_pr/diode.sym} 4160 -450 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=503 perim=91 spiceprefix=X}
-C {lab_pin.sym} 4160 -420 0 1 {name=p83 lab=VSS}
-C {lab_pin.sym} 4160 -480 0 1 {name=p84 lab=DN2}
-T {deep n-well to substrate, 503
-um2 and 91 um as drawn
-estimate} 4120 -390 0 0 0.18 0.18 {}
 T {Branch A (PH1)} 3000 -1100 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3060 -900 0 0 {name=M17
 W=30
@@ -504,30 +486,15 @@ C {lab_pin.sym} 4340 -900 0 0 {name=p107 lab=A2}
 C {lab_pin.sym} 4380 -900 0 1 {name=p108 lab=NWA2}
 T {n-well follower, charges the
 well only} 4120 -840 0 0 0.18 0.18 {}
-C {capa.sym} 4660 -900 0 0 {name=C9 m=1 value=41f}
-C {lab_pin.sym} 4660 -930 0 1 {name=p109 lab=DN2}
-C {lab_pin.sym} 4660 -870 0 1 {name=p110 lab=PWA2}
-T {p-well to deep n-well at 2 V,
-125 um2 and 47 um, estimate.
-Not the kit pw2dn diode, whose
-series resistance scales to
-picohms and stalls ngspice.} 4620 -840 0 0 0.18 0.18 {}
-C {capa.sym} 4960 -900 0 0 {name=C10 m=1 value=14f}
-C {lab_pin.sym} 4960 -930 0 1 {name=p111 lab=NWA2}
-C {lab_pin.sym} 4960 -870 0 1 {name=p112 lab=VSS}
-T {n-well to substrate, 192 um2
-and 56 um, estimate} 4920 -840 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5260 -900 0 0 {name=C11 model=cap_mim_m3_1 W=20 L=20 MF=60 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5260 -900 0 0 {name=C11 model=cap_mim_m3_1 W=20.7 L=20 MF=30 spiceprefix=X}
 C {lab_pin.sym} 5260 -930 0 1 {name=p113 lab=A2}
 C {lab_pin.sym} 5260 -870 0 1 {name=p114 lab=PH1}
-T {60 units, 48.7 pF, carries 3q
-and holds 2 VIN (4.8 V at the
+C {sky130_fd_pr/cap_mim_m3_2.sym} 5560 -900 0 0 {name=C12 model=cap_mim_m3_2 W=19 L=20 MF=30 spiceprefix=X}
+C {lab_pin.sym} 5560 -930 0 1 {name=p954 lab=PH1}
+C {lab_pin.sym} 5560 -870 0 1 {name=p955 lab=A2}
+T {30 stacked pairs, 48.7 pF, carries
+3q and holds 2 VIN (4.8 V at the
 clamp)} 5220 -840 0 0 0.18 0.18 {}
-C {capa.sym} 5560 -900 0 0 {name=C12 m=1 value=292f}
-C {lab_pin.sym} 5560 -930 0 1 {name=p115 lab=PH1}
-C {lab_pin.sym} 5560 -870 0 1 {name=p116 lab=VSS}
-T {MIM bottom plate to substrate,
-0.6 % estimate} 5520 -840 0 0 0.18 0.18 {}
 T {Branch B (PH2)} 3000 -200 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3060 0 0 0 {name=M23
 W=30
@@ -645,30 +612,15 @@ C {lab_pin.sym} 4340 0 0 0 {name=p139 lab=B2}
 C {lab_pin.sym} 4380 0 0 1 {name=p140 lab=NWB2}
 T {n-well follower, charges the
 well only} 4120 60 0 0 0.18 0.18 {}
-C {capa.sym} 4660 0 0 0 {name=C13 m=1 value=41f}
-C {lab_pin.sym} 4660 -30 0 1 {name=p141 lab=DN2}
-C {lab_pin.sym} 4660 30 0 1 {name=p142 lab=PWB2}
-T {p-well to deep n-well at 2 V,
-125 um2 and 47 um, estimate.
-Not the kit pw2dn diode, whose
-series resistance scales to
-picohms and stalls ngspice.} 4620 60 0 0 0.18 0.18 {}
-C {capa.sym} 4960 0 0 0 {name=C14 m=1 value=14f}
-C {lab_pin.sym} 4960 -30 0 1 {name=p143 lab=NWB2}
-C {lab_pin.sym} 4960 30 0 1 {name=p144 lab=VSS}
-T {n-well to substrate, 192 um2
-and 56 um, estimate} 4920 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5260 0 0 0 {name=C15 model=cap_mim_m3_1 W=20 L=20 MF=60 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5260 0 0 0 {name=C15 model=cap_mim_m3_1 W=20.7 L=20 MF=30 spiceprefix=X}
 C {lab_pin.sym} 5260 -30 0 1 {name=p145 lab=B2}
 C {lab_pin.sym} 5260 30 0 1 {name=p146 lab=PH2}
-T {60 units, 48.7 pF, carries 3q
-and holds 2 VIN (4.8 V at the
+C {sky130_fd_pr/cap_mim_m3_2.sym} 5560 0 0 0 {name=C16 model=cap_mim_m3_2 W=19 L=20 MF=30 spiceprefix=X}
+C {lab_pin.sym} 5560 -30 0 1 {name=p956 lab=PH2}
+C {lab_pin.sym} 5560 30 0 1 {name=p957 lab=B2}
+T {30 stacked pairs, 48.7 pF, carries
+3q and holds 2 VIN (4.8 V at the
 clamp)} 5220 60 0 0 0.18 0.18 {}
-C {capa.sym} 5560 0 0 0 {name=C16 m=1 value=292f}
-C {lab_pin.sym} 5560 -30 0 1 {name=p147 lab=PH2}
-C {lab_pin.sym} 5560 30 0 1 {name=p148 lab=VSS}
-T {MIM bottom plate to substrate,
-0.6 % estimate} 5520 60 0 0 0.18 0.18 {}
 T {Stage 3, Cockcroft-Walton} 6000 -1300 0 0 0.5 0.5 {}
 T {Shared deep n-well} 6000 -570 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6660 -450 0 0 {name=M29
@@ -711,12 +663,6 @@ T {deep n-well follower on the
 stage input and output, fast
 enough for the spikes on the
 output node} 6620 -390 0 0 0.18 0.18 {}
-C {sky130_fd_pr/diode.sym} 7160 -450 0 0 {name=D3 model=model__parasitic__diode_ps2dn area=466 perim=88 spiceprefix=X}
-C {lab_pin.sym} 7160 -420 0 1 {name=p157 lab=VSS}
-C {lab_pin.sym} 7160 -480 0 1 {name=p158 lab=DN3}
-T {deep n-well to substrate, 466
-um2 and 88 um as drawn
-estimate} 7120 -390 0 0 0.18 0.18 {}
 T {Branch A (PH1)} 6000 -1100 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6060 -900 0 0 {name=M31
 W=25
@@ -833,29 +779,14 @@ C {lab_pin.sym} 7340 -900 0 0 {name=p181 lab=A3}
 C {lab_pin.sym} 7380 -900 0 1 {name=p182 lab=NWA3}
 T {n-well follower, charges the
 well only} 7120 -840 0 0 0.18 0.18 {}
-C {capa.sym} 7660 -900 0 0 {name=C17 m=1 value=38f}
-C {lab_pin.sym} 7660 -930 0 1 {name=p183 lab=DN3}
-C {lab_pin.sym} 7660 -870 0 1 {name=p184 lab=PWA3}
-T {p-well to deep n-well at 2 V,
-114 um2 and 45 um, estimate.
-Not the kit pw2dn diode, whose
-series resistance scales to
-picohms and stalls ngspice.} 7620 -840 0 0 0.18 0.18 {}
-C {capa.sym} 7960 -900 0 0 {name=C18 m=1 value=13f}
-C {lab_pin.sym} 7960 -930 0 1 {name=p185 lab=NWA3}
-C {lab_pin.sym} 7960 -870 0 1 {name=p186 lab=VSS}
-T {n-well to substrate, 175 um2
-and 53 um, estimate} 7920 -840 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 8260 -900 0 0 {name=C19 model=cap_mim_m3_1 W=20 L=20 MF=40 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8260 -900 0 0 {name=C19 model=cap_mim_m3_1 W=20.7 L=20 MF=20 spiceprefix=X}
 C {lab_pin.sym} 8260 -930 0 1 {name=p187 lab=A3}
 C {lab_pin.sym} 8260 -870 0 1 {name=p188 lab=A2}
-T {40 units, 32.5 pF, carries 2q
-and holds VIN} 8220 -840 0 0 0.18 0.18 {}
-C {capa.sym} 8560 -900 0 0 {name=C20 m=1 value=195f}
-C {lab_pin.sym} 8560 -930 0 1 {name=p189 lab=A2}
-C {lab_pin.sym} 8560 -870 0 1 {name=p190 lab=VSS}
-T {MIM bottom plate to substrate,
-0.6 % estimate} 8520 -840 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 8560 -900 0 0 {name=C20 model=cap_mim_m3_2 W=19 L=20 MF=20 spiceprefix=X}
+C {lab_pin.sym} 8560 -930 0 1 {name=p958 lab=A2}
+C {lab_pin.sym} 8560 -870 0 1 {name=p959 lab=A3}
+T {20 stacked pairs, 32.5 pF, carries
+2q and holds VIN} 8220 -840 0 0 0.18 0.18 {}
 T {Branch B (PH2)} 6000 -200 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6060 0 0 0 {name=M37
 W=25
@@ -972,29 +903,14 @@ C {lab_pin.sym} 7340 0 0 0 {name=p213 lab=B3}
 C {lab_pin.sym} 7380 0 0 1 {name=p214 lab=NWB3}
 T {n-well follower, charges the
 well only} 7120 60 0 0 0.18 0.18 {}
-C {capa.sym} 7660 0 0 0 {name=C21 m=1 value=38f}
-C {lab_pin.sym} 7660 -30 0 1 {name=p215 lab=DN3}
-C {lab_pin.sym} 7660 30 0 1 {name=p216 lab=PWB3}
-T {p-well to deep n-well at 2 V,
-114 um2 and 45 um, estimate.
-Not the kit pw2dn diode, whose
-series resistance scales to
-picohms and stalls ngspice.} 7620 60 0 0 0.18 0.18 {}
-C {capa.sym} 7960 0 0 0 {name=C22 m=1 value=13f}
-C {lab_pin.sym} 7960 -30 0 1 {name=p217 lab=NWB3}
-C {lab_pin.sym} 7960 30 0 1 {name=p218 lab=VSS}
-T {n-well to substrate, 175 um2
-and 53 um, estimate} 7920 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 8260 0 0 0 {name=C23 model=cap_mim_m3_1 W=20 L=20 MF=40 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8260 0 0 0 {name=C23 model=cap_mim_m3_1 W=20.7 L=20 MF=20 spiceprefix=X}
 C {lab_pin.sym} 8260 -30 0 1 {name=p219 lab=B3}
 C {lab_pin.sym} 8260 30 0 1 {name=p220 lab=B2}
-T {40 units, 32.5 pF, carries 2q
-and holds VIN} 8220 60 0 0 0.18 0.18 {}
-C {capa.sym} 8560 0 0 0 {name=C24 m=1 value=195f}
-C {lab_pin.sym} 8560 -30 0 1 {name=p221 lab=B2}
-C {lab_pin.sym} 8560 30 0 1 {name=p222 lab=VSS}
-T {MIM bottom plate to substrate,
-0.6 % estimate} 8520 60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 8560 0 0 0 {name=C24 model=cap_mim_m3_2 W=19 L=20 MF=20 spiceprefix=X}
+C {lab_pin.sym} 8560 -30 0 1 {name=p960 lab=B2}
+C {lab_pin.sym} 8560 30 0 1 {name=p961 lab=B3}
+T {20 stacked pairs, 32.5 pF, carries
+2q and holds VIN} 8220 60 0 0 0.18 0.18 {}
 T {Stage 4, Cockcroft-Walton} 9000 -1300 0 0 0.5 0.5 {}
 T {Shared deep n-well} 9000 -570 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9660 -450 0 0 {name=M43
@@ -1037,12 +953,6 @@ T {deep n-well follower on the
 stage input and output, fast
 enough for the spikes on the
 output node} 9620 -390 0 0 0.18 0.18 {}
-C {sky130_fd_pr/diode.sym} 10160 -450 0 0 {name=D4 model=model__parasitic__diode_ps2dn area=398 perim=84 spiceprefix=X}
-C {lab_pin.sym} 10160 -420 0 1 {name=p231 lab=VSS}
-C {lab_pin.sym} 10160 -480 0 1 {name=p232 lab=DN4}
-T {deep n-well to substrate, 398
-um2 and 84 um as drawn
-estimate} 10120 -390 0 0 0.18 0.18 {}
 T {Branch A (PH1)} 9000 -1100 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9060 -900 0 0 {name=M45
 W=15
@@ -1160,28 +1070,13 @@ C {lab_pin.sym} 10340 -900 0 0 {name=p255 lab=A4}
 C {lab_pin.sym} 10380 -900 0 1 {name=p256 lab=NWA4}
 T {n-well follower, charges the
 well only} 10120 -840 0 0 0.18 0.18 {}
-C {capa.sym} 10660 -900 0 0 {name=C25 m=1 value=32f}
-C {lab_pin.sym} 10660 -930 0 1 {name=p257 lab=DN4}
-C {lab_pin.sym} 10660 -870 0 1 {name=p258 lab=PWA4}
-T {p-well to deep n-well at 2 V,
-94 um2 and 39 um, estimate.
-Not the kit pw2dn diode, whose
-series resistance scales to
-picohms and stalls ngspice.} 10620 -840 0 0 0.18 0.18 {}
-C {capa.sym} 10960 -900 0 0 {name=C26 m=1 value=11f}
-C {lab_pin.sym} 10960 -930 0 1 {name=p259 lab=NWA4}
-C {lab_pin.sym} 10960 -870 0 1 {name=p260 lab=VSS}
-T {n-well to substrate, 142 um2
-and 48 um, estimate} 10920 -840 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 11260 -900 0 0 {name=C27 model=cap_mim_m3_1 W=20 L=20 MF=20 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 11260 -900 0 0 {name=C27 model=cap_mim_m3_1 W=20.7 L=20 MF=10 spiceprefix=X}
 C {lab_pin.sym} 11260 -930 0 1 {name=p261 lab=A4}
 C {lab_pin.sym} 11260 -870 0 1 {name=p262 lab=A3}
-T {20 units, 16.2 pF, holds VIN} 11220 -840 0 0 0.18 0.18 {}
-C {capa.sym} 11560 -900 0 0 {name=C28 m=1 value=97f}
-C {lab_pin.sym} 11560 -930 0 1 {name=p263 lab=A3}
-C {lab_pin.sym} 11560 -870 0 1 {name=p264 lab=VSS}
-T {MIM bottom plate to substrate,
-0.6 % estimate} 11520 -840 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 11560 -900 0 0 {name=C28 model=cap_mim_m3_2 W=19 L=20 MF=10 spiceprefix=X}
+C {lab_pin.sym} 11560 -930 0 1 {name=p962 lab=A3}
+C {lab_pin.sym} 11560 -870 0 1 {name=p963 lab=A4}
+T {10 stacked pairs, 16.2 pF, holds VIN} 11220 -840 0 0 0.18 0.18 {}
 T {Branch B (PH2)} 9000 -200 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9060 0 0 0 {name=M51
 W=15
@@ -1299,25 +1194,10 @@ C {lab_pin.sym} 10340 0 0 0 {name=p287 lab=B4}
 C {lab_pin.sym} 10380 0 0 1 {name=p288 lab=NWB4}
 T {n-well follower, charges the
 well only} 10120 60 0 0 0.18 0.18 {}
-C {capa.sym} 10660 0 0 0 {name=C29 m=1 value=32f}
-C {lab_pin.sym} 10660 -30 0 1 {name=p289 lab=DN4}
-C {lab_pin.sym} 10660 30 0 1 {name=p290 lab=PWB4}
-T {p-well to deep n-well at 2 V,
-94 um2 and 39 um, estimate.
-Not the kit pw2dn diode, whose
-series resistance scales to
-picohms and stalls ngspice.} 10620 60 0 0 0.18 0.18 {}
-C {capa.sym} 10960 0 0 0 {name=C30 m=1 value=11f}
-C {lab_pin.sym} 10960 -30 0 1 {name=p291 lab=NWB4}
-C {lab_pin.sym} 10960 30 0 1 {name=p292 lab=VSS}
-T {n-well to substrate, 142 um2
-and 48 um, estimate} 10920 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 11260 0 0 0 {name=C31 model=cap_mim_m3_1 W=20 L=20 MF=20 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 11260 0 0 0 {name=C31 model=cap_mim_m3_1 W=20.7 L=20 MF=10 spiceprefix=X}
 C {lab_pin.sym} 11260 -30 0 1 {name=p293 lab=B4}
 C {lab_pin.sym} 11260 30 0 1 {name=p294 lab=B3}
-T {20 units, 16.2 pF, holds VIN} 11220 60 0 0 0.18 0.18 {}
-C {capa.sym} 11560 0 0 0 {name=C32 m=1 value=97f}
-C {lab_pin.sym} 11560 -30 0 1 {name=p295 lab=B3}
-C {lab_pin.sym} 11560 30 0 1 {name=p296 lab=VSS}
-T {MIM bottom plate to substrate,
-0.6 % estimate} 11520 60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 11560 0 0 0 {name=C32 model=cap_mim_m3_2 W=19 L=20 MF=10 spiceprefix=X}
+C {lab_pin.sym} 11560 -30 0 1 {name=p964 lab=B3}
+C {lab_pin.sym} 11560 30 0 1 {name=p965 lab=B4}
+T {10 stacked pairs, 16.2 pF, holds VIN} 11220 60 0 0 0.18 0.18 {}

@@ -7,11 +7,13 @@ E {}
 T {Non-overlapping phases} 0 -1160 0 0 0.4 0.4 {}
 T {Switched-capacitor ramp} 1000 -1160 0 0 0.4 0.4 {}
 T {Preset pulse and reset} 0 -560 0 0 0.4 0.4 {}
-T {Each period moves SS 1/160 of the way to VDD,
-VREF/65 at the start, so the ramp passes 1.2 V
-after about 72 clock periods (1.8 us) at 3.3 V;
-cap ratios and the clock set it, not the bias} 1040 -1100 0 0 0.2 0.2 {}
-T {0.1 pF, charged to VDD on PA} 1240 -900 0 0 0.2 0.2 {}
+T {Each period moves SS 1/300 of the way to VDD,
+so the ramp passes 1.2 V after about 135 clock periods
+(3.4 us) at 3.3 V, at about 0.28 V/us. A steeper ramp
+outruns the pump near 10 V, where VIN is at its clamp,
+and the outer loop winds up. Cap ratios and the clock
+set it, not the bias} 1040 -1100 0 0 0.2 0.2 {}
+T {54 fF, charged to VDD on PA} 1240 -900 0 0 0.2 0.2 {}
 T {16 pF holds the ramp} 1440 -780 0 0 0.2 0.2 {}
 T {the NMOS share switch stops the ramp
 near VDD - Vth, well above VREF} 1040 -660 0 0 0.2 0.2 {}
@@ -183,7 +185,7 @@ C {lab_pin.sym} 1420 -10 0 1 {name=dM33 lab=NC4}
 C {lab_pin.sym} 1380 20 0 0 {name=gM33 lab=ENV}
 C {lab_pin.sym} 1420 50 0 1 {name=sM33 lab=VSS}
 C {lab_pin.sym} 1420 20 0 1 {name=bM33 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -880 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -880 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -910 0 0 {name=l1 lab=SAMPLE}
 C {lab_pin.sym} 1200 -850 0 0 {name=l2 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -800 0 0 {name=C2 model=cap_mim_m3_1 W=88 L=90 MF=1 spiceprefix=X}

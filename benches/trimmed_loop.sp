@@ -1,0 +1,21 @@
+* coolpump trimmed output, closed loop at one load
+
+* The whole supply starts near its regulating state at the output that the
+* trim DC bench expects for the chosen code. A script sets code, vout_start,
+* iload and stop before this text.
+.param t_reference=1 reference_step=0 t_test=1 t_test_end=2
+.param iload_start={iload}
+.include benches/regulating.spice
+
+* STIMULATOR LOAD
+iload vout 0 {iload}
+
+.tran 1n {stop} 0 5n
+.control
+save v(vout) v(xdut.vfb)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(vout) v(xdut.vfb)
+.endc
+.end

@@ -22,75 +22,115 @@ a clocked StrongARM comparator.
               VREF   └──(TEST)──► comparator ──► level_down ──► CMP_OUT
 ```
 
-This is v0.1: every block is first-cut transistors in its own xschem
-schematic, and the whole supply regulates at every corner in ngspice. Nothing
-is drawn yet, so every figure below comes from the schematic.
+This is v0.2. Every block is transistors in its own xschem schematic, and
+the pump core is drawn by a Magic script (`layout/pump_core.tcl`). Every
+supply bench simulates the pump core's extracted netlist, with the well and
+deep n-well junctions that Magic does not extract beside it in `pump_wells`.
+The other blocks are simulated from their schematics. Each figure below says
+which view it comes from.
 
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-7a60c63 (2026-12-22), which ran `signoff run signoff/coolpump.toml` on the
-schematic of every block. Trimmed rows give the range over the 10 fixed-seed
-mismatch samples of each corner. Rows marked pending are listed in
+0459cfa (2026-12-22), which ran `signoff run signoff/coolpump.toml` with the
+extracted pump core and the schematic of every other block. In that run one
+trimmed sample (slow_cold sample 5) stopped at its own settling check, 1.02 mV
+of drift at 200 uA against 1 mV, so the trimmed rows at slow_cold cover the
+other 9 samples; the commit after it gives the closed loop 0.5 us more after
+the load step. Trimmed rows give the range over the fixed-seed mismatch
+samples of each corner. Rows marked (own) are the project's own rows in
+`signoff/coolpump.toml`, and rows marked pending are listed in
 `signoff/pending` with their reason.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| regulates, regulates_typical | startup.vout_v | 9.75 to 10.25 V | 9.973 | 9.963 | 9.986 | met |
-| startup_time | startup.settle_us | at most 6 us | 4.37 | 5.28 | 3.80 | met |
-| startup_peak | startup.peak_v | at most 10.5 V | 10.33 | 10.42 | 10.27 | met |
-| trimmed_output_0ua | trimmed.vout_0ua_v | 9.75 to 10.25 V | 9.973 to 9.996 | 9.955 to 9.981 | 9.989 to 9.997 | met |
-| trimmed_output_200ua | trimmed.vout_200ua_v | 9.75 to 10.25 V | 9.960 to 9.997 | 9.959 to 9.985 | 9.974 to 9.991 | met |
-| untrimmed_spread (stretch) | trimmed.vout_untrimmed_v, mean and 3 sigma | none | 9.984 +- 0.173 | 9.977 +- 0.182 | 9.987 +- 0.168 | printed |
-| load_step_droop | load_step.droop_mv | at most 600 mV | 315 | 294 | 344 | met |
-| load_step_settling | load_step.settle_pct | at most 2 % | 0.078 | 0.022 | 0.122 | met |
-| load_step_overshoot | load_step.overshoot_mv | at most 150 mV | 0.17 | 0.38 | 1.50 | met |
+| regulates, regulates_typical | startup.vout_v | 9.75 to 10.25 V | 9.979 | 9.984 | 9.974 | met |
+| startup_time | startup.settle_us | at most 6 us | 3.50 | 3.58 | 3.46 | met |
+| startup_peak | startup.peak_v | at most 10.5 V | 9.995 | 10.070 | 9.995 | met |
+| startup_peak_no_load (own) | no_load.peak_v | at most 10.5 V | 10.006 | 9.994 | 10.018 | met |
+| trimmed_output_0ua | trimmed.vout_0ua_v | 9.75 to 10.25 V | 9.985 to 10.006 | 9.982 to 10.010 | 9.992 to 10.011 | met |
+| trimmed_output_200ua | trimmed.vout_200ua_v | 9.75 to 10.25 V | 9.946 to 9.997 | 9.975 to 10.002 | 9.945 to 10.001 | met |
+| untrimmed_spread (stretch) | trimmed.vout_untrimmed_v, mean and 3 sigma | none | 9.978 +- 0.172 | 9.975 +- 0.181 | 9.985 +- 0.164 | printed |
+| load_step_droop | load_step.droop_mv | at most 600 mV | 311 | 294 | 331 | met |
+| load_step_settling | load_step.settle_pct | at most 2 % | 0.220 | 0.098 | 0.316 | met |
+| load_step_overshoot | load_step.overshoot_mv | at most 150 mV | 0.09 | 0.04 | 1.14 | met |
 | load_step_overshoots | load_step.overshoots | at most 1 | 0 | 0 | 0 | met |
-| efficiency | steady.eff_pct | at least 28 % | 32.9 | 37.4 | 28.6 | met |
-| efficiency_typical (stretch) | steady.eff_pct | at least 40 % | 32.9 | | | missed |
-| ripple | steady.ripple_mv | at most 100 mV | 21.3 | 18.1 | 23.8 | met |
-| no_load_current | no_load.idd_ma | at most 1.2 mA | 0.851 | | | met |
-| power_down_current (stretch) | power_down.idd_ua | at most 1 uA | | | 0.835 | met |
-| bias_startup | bias_start.start_us | at most 1 us | 0.038 | 0.049 | 0.030 | met |
-| ldo_phase_margin_light | ldo_loop.pm_light_deg | at least 45 deg | 62.3 | 67.6 | 57.3 | met |
-| ldo_phase_margin_full | ldo_loop.pm_full_deg | at least 45 deg | 58.1 | 62.4 | 54.5 | met |
-| outer_loop_overshoot | outer_step.overshoot_pct at 0 and 200 uA | at most 20 % | 0.14, 0.13 | 0.28, 0.59 | 1.54, 7.40 | met |
-| device_ratings | stress.margin_v | at least 0 V | -0.740 | -0.804 | -0.780 | pending |
-| pump_equation | pump_alone.error_pct at 0, 100 and 200 uA | at most 5 % | 3.56, 3.50, 3.64 | 3.04, 2.53, 2.12 | 4.24, 4.75, 5.53 | pending |
+| efficiency | steady.eff_pct | at least 28 % | 33.8 | 38.3 | 29.8 | met |
+| efficiency_typical (stretch) | steady.eff_pct | at least 40 % | 33.8 |  |  | missed |
+| ripple | steady.ripple_mv | at most 100 mV | 20.1 | 16.9 | 24.4 | met |
+| vin_clamp_margin (own) | steady.vin_clamp_margin_v | at least 0 V | 0.110 | 0.140 | 0.071 | met |
+| mim_margin (own) | steady.mim_margin_v | at least 0 V | 0.664 | 0.703 | 0.617 | met |
+| no_load_current | no_load.idd_ma | at most 1.2 mA | 0.797 |  |  | met |
+| power_down_current (stretch) | power_down.idd_ua | at most 1 uA |  |  | 0.832 | met |
+| bias_startup | bias_start.start_us | at most 1 us | 0.232 | 0.107 | 0.039 | met |
+| ldo_phase_margin_light | ldo_loop.pm_light_deg | at least 45 deg | 69.8 | 75.8 | 63.9 | met |
+| ldo_phase_margin_full | ldo_loop.pm_full_deg | at least 45 deg | 64.5 | 69.2 | 60.2 | met |
+| outer_loop_overshoot | outer_step.overshoot_pct at 0 and 200 uA | at most 20 % | 0.66, 3.64 | 0.01, 0.40 | 3.87, 8.13 | met |
+| current_limit_phase_margin_short (own) | limit_loop.pm_short_deg | at least 45 deg | 79.1 | 85.5 | 72.2 | met |
+| current_limit_phase_margin_startup_low, _high (own) | limit_loop.pm_startup_low_deg, pm_startup_high_deg | at least 45 deg | 95, 94 | 100, 99 | 90, 90 | met |
+| vref_ldo_clamp_phase_margin_ramp, _end (own) | clamp_loop.pm_ramp_deg, pm_end_deg | at least 45 deg | 107, 101 | 103, 99 | 107, 100 | met |
+| device_ratings | stress.margin_v | at least 0 V | -0.714 | -0.783 | -0.800 | pending |
+| pump_equation | pump_alone.error_pct at 0, 100 and 200 uA | at most 5 % | 4.17, 3.99, 4.01 | 3.48, 2.88, 2.44 | 4.91, 5.24, 5.91 | pending |
 | model_agreement, trim_on_transistors, logic rows | | | | | | not built, pending |
 
-The trim range holds the spread: the codes chosen over the 30 samples run
-from 12 to 23 of 0 to 31, about 19 mV a code.
+The trim range holds the spread: the codes chosen run from 14 to 23 of 0 to
+31, about 19 mV a code, and the outer amplifier's offset in the trim state
+runs from -16.1 to +6.2 mV over the samples.
 
-The stress bench names the device with the least margin. At typical and
-slow_cold it is a pump well forward-biased during start-up (xpump.xm52 by
-1.04 V at typical, xpump.xm46 by 1.10 V at slow_cold, against 0.3 V); at
-fast_hot it is the stage-2 MIM xpump.xc15 at 5.78 V in the DC point of trim
-entry, against 5.0 V.
+The stress bench names the device with the least margin. At fast_hot it is
+the pump MIM xpump.x5 (extracted name) at 5.80 V in the DC point of trim
+entry, against 5.0 V; at typical and slow_cold it is a pump switch that
+forward-biases its well during start-up by up to 1.09 V, against 0.3 V.
+
+The supply current at no load and typical, by block (`no_load`, same run):
+
+| Block | mA |
+|---|---|
+| pump strays and crowbar | 0.448 |
+| clock drivers | 0.231 |
+| LDO (beyond what it passes) | 0.033 |
+| level shifters | 0.024 |
+| divider (referred to VDD) | 0.020 |
+| outer amplifier | 0.018 |
+| load-cap ladder (referred to VDD) | 0.008 |
+| soft start | 0.008 |
+| bias | 0.006 |
+| VDD18 | 0.002 |
+| total | 0.797 |
 
 The pump alone, from a fixed 2.2 V input at 200 uA, in the same run:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| fitted output resistance (kohm), against 5.40 ideal with C_eff 9.26 pF | 5.49 | 4.98 | 6.06 |
-| switched stray capacitance (pF) | 4.01 | 4.05 | 3.99 |
-| phase crossing, worst time between one phase rising and the other falling through VIN/2 (ns), against 0.2 ns | 0.139 | 0.162 | 0.116 |
+| fitted output resistance (kohm), against 5.40 ideal with C_eff 9.26 pF | 5.39 | 4.96 | 5.96 |
+| switched stray capacitance (pF) | 4.23 | 4.19 | 4.26 |
+| phase crossing, worst time between one phase rising and the other falling through VIN/2 (ns), against 0.2 ns | 0.034 | 0.055 | 0.033 |
+
+`signoff run signoff/pump_core.toml` on the drawn core alone gives DRC and LVS
+clean and its row pump_core_equation at 5.52 % at fast_hot against 5 %
+(pending); that configuration did not run in the CI above, because `make
+test` stopped after the supply's configuration failed.
 
 ## Setting up
 
-The project needs ngspice 45, xschem, the SKY130 PDK under `PDK_ROOT`
+The project needs ngspice 45, xschem, Magic, the SKY130 PDK under `PDK_ROOT`
 (sky130A), GNU make, Python 3 with pip, and the `signoff` command, which is
 the project's sign-off. Only `SIGNOFF PASS` on the last line of `signoff run`
 is signed off; `SIGNOFF OPEN` means that everything that failed is on
 `signoff/pending`.
 
 ```
-make run     # the supply from enable at typical: prints its figures, writes doc/startup.png
-make test    # unit tests, then signoff run on each configuration in signoff/
+make run        # the supply from enable at typical: prints its figures, writes doc/startup.png
+make test       # unit tests, then signoff run on each configuration in signoff/
+make crossings  # each block's shortest bench at four crossings, outside CI (doc/crossings.rst)
 ```
 
-Both targets install the Python packages of `requirements.txt` and netlist
-every cell from `xschem/` into `build/xschem/`. `doc/startup.png` is written
+Both targets install the Python packages of `requirements.txt`, netlist
+every cell from `xschem/` into `build/xschem/` and draw the pump core into
+`build/gds/pump_core.gds` (`make layout`; `make layout_png` redraws
+`doc/pump_core_layout.png` with KLayout's Python module, found through
+`PYTHON_EXE`). `signoff/coolpump.toml` signs off the supply and
+`signoff/pump_core.toml` the drawn pump core alone. `doc/startup.png` is written
 by `make run` (through `benches/plot_startup.py`) and shows VOUT, VIN and the
 load current from enable. `make divider_ac` runs the divider alone, ratio and
 phase to 2 MHz.
@@ -117,49 +157,72 @@ phase to 2 MHz.
 
 | Cell | Contents |
 |---|---|
-| pump_core | four stages of two branches, g5v0d10v5 switches, NMOS in p-wells inside one deep n-well per stage, followers for every well, 16/49/32/16 pF of MIM per branch |
-| clock_gen | EN and TEST gating on VIN, one split into two matched paths held complementary, skewed pre-drivers for break-before-make, 400/160 um final stages |
-| ldo | PMOS pass device, two-stage Miller amplifier whose reference is the lower of VREF_LDO and VREF, gain-of-2 res_high_po feedback, current limit, 200 pF thick-oxide decoupling, TEST bleeder |
-| outer_amp | PMOS-input folded cascode, reference the lower of VREF and the soft-start ramp, type II network on VREF_LDO (35 kohm, 8.8 pF), VREF_LDO clamp near 1.43 V, output to the comparator in TEST |
-| soft_start | switched-capacitor ramp from CLK (0.1 pF into 16 pF, 1.6 to 1.9 us to VREF), preset pulse of 50 to 80 ns when TEST falls |
-| divider | 2.5 Mohm res_high_po string, 32 taps of 570 ohm, C_ff and C_tap, PMOS tap tree decoded on VDD18 |
+| pump_core | four stages of two branches, g5v0d10v5 switches, NMOS in p-wells inside one deep n-well per stage, followers for every well, 16/49/32/16 pF per branch as cap_mim_m3_1 with cap_mim_m3_2 stacked over it; drawn by `layout/pump_core.tcl` |
+| pump_wells | the drawn core's well and deep n-well junctions as level-1 diodes built from the kit's figures, beside the core and outside LVS |
+| clock_gen | EN and TEST gating on VIN, one split into two matched paths held complementary, skewed pre-drivers for break-before-make, 400/112 um final stages sized so that the phases cross at mid-swing |
+| ldo | PMOS pass device, two-stage Miller amplifier whose reference is the lower of VREF_LDO and VREF, gain-of-2 res_high_po feedback, current limit with 3 pF and 1.3 kohm on its sense node, 200 pF thick-oxide decoupling, TEST bleeder |
+| outer_amp | PMOS-input folded cascode, reference the lower of VREF and the soft-start ramp, type II network on VREF_LDO (35 kohm, 8.8 pF), VREF_LDO clamp near 1.43 V stacked under the soft-start ramp, output to the comparator in TEST |
+| soft_start | switched-capacitor ramp from CLK (54 fF into 16 pF, each clock period moves SS 1/300 of the way to VDD, about 3.4 us to VREF at 3.3 V), preset pulse of 50 to 80 ns when TEST falls |
+| divider | 2.5 Mohm res_high_po string, 32 taps of 570 ohm, C_ff and C_tap, tap tree of PMOS gates with a minimum NMOS beside each, decoded on VDD18 |
 | comparator | StrongARM latch on VDD with a NOR output latch |
 | bias | constant-gm reference with start-up, 5 uA to the LDO and to the outer amplifier |
 | level_up, level_down | thick-oxide shifters VDD18 to VDD (with an enable that stops the clock shifters in power-down) and VDD to VDD18 |
 | load_cap | 50 pF as three 150 pF MIM in series with a 2 Mohm ladder |
 
 The top level `spice/coolpump.spice` instantiates the cells and adds the
-estimated wire loads of the long nets. The benches are plain ngspice decks in
-`benches/`, around the whole supply except `bias_start` (the bias with its
-loads) and `pump_alone` (the pump and its clock generator from a fixed VIN);
-`ldo_loop`, `stress` and `trimmed` are scripts that write and run their own
-decks. Their measurements are in `benches/measure.py`, tested in `tests/`.
-The design review is in `doc/design_review.rst` and the failures met on the
-way in `doc/failures.rst`.
+estimated wire loads of the long nets between blocks; the drawn core holds
+its own wiring, and none of those loads lay inside it. The benches are plain
+ngspice decks in `benches/`, around the whole supply except `bias_start` (the
+bias with its loads) and `pump_alone` (the pump and its clock generator from
+a fixed VIN). `startup`, `no_load`, `power_down` and the enable deck of
+`stress` start from enable; `steady`, `load_step`, `outer_step`, `trimmed`
+and the trim decks of `stress` start near their settled state
+(`benches/regulating.spice`) and fail if their output still drifts.
+`no_load`, `ldo_loop`, `limit_loop`, `clamp_loop`, `stress` and `trimmed` are
+scripts that write and run their own decks; `no_load` adds zero-volt meters
+to a copy of the top level in its run folder to split the supply current by
+block. Their measurements are in `benches/measure.py`, tested in `tests/`.
+The design review is in `doc/design_review.rst`, the failures met on the
+way in `doc/failures.rst` and the crossings in `doc/crossings.rst`.
+
+## Layout
+
+The pump core is drawn by `layout/pump_core.tcl`, which places the kit's
+devices with Magic's generators and draws its own wires. The switches, their
+followers and the deep n-wells of the four stages sit in a column in the
+middle, and the MIM arrays of the two branches lie on either side as mirror
+images, so both phases see the same strays. Every pumping capacitor is a
+cap_mim_m3_1 with a cap_mim_m3_2 stacked over it, which halves the metal3
+bottom plate on the driven node. The core measures 561.7 x 261.2 um
+(146,900 um2, from `signoff run signoff/pump_core.toml`). DRC and LVS are
+clean. Magic extracts no device for the well and deep n-well junctions, so
+`pump_wells` holds them beside the core in the simulated supply.
+
+![pump core layout](doc/pump_core_layout.png)
 
 ## Simulation cost
 
-CPU seconds of each bench at slow_cold, from the same run, one thread per
-ngspice run (no_load runs at typical alone and power_down at fast_hot alone,
-so theirs are given at that corner). The CPU time comes from each ngspice
-log.
+CPU seconds of each bench at slow_cold in the CI run of 0459cfa, one thread
+per ngspice run (power_down runs at fast_hot alone, so its figure is given at
+that corner). Deck benches give ngspice's analysis time, script benches the
+CPU time of their child ngspice runs.
 
 | Bench | Runs at slow_cold | CPU s per run | CPU s in all |
 |---|---|---|---|
-| startup | 1 | 171 | 171 |
-| load_step | 1 | 272 | 272 |
-| steady | 1 | 169 | 169 |
-| no_load (typical) | 1 | 206 | 206 |
-| power_down (fast_hot) | 1 | 69 | 69 |
-| outer_step | 2 loads | 458, 466 | 924 |
-| bias_start | 1 | 1.2 | 1.2 |
-| pump_alone | 3 loads | 111, 97, 85 | 293 |
-| ldo_loop | 1 (two pump runs and the AC decks) | 109 | 109 |
-| stress | 1 (decks enable 271, trim_high 362, trim_low 334, trim_point 3) | 970 | 970 |
-| trimmed | 10 samples (DC trim 88 to 116, closed loop 233 to 282) | 321 to 384 | 3546 |
+| startup | 1 | 347 | 347 |
+| load_step | 1 | 227 | 227 |
+| steady | 1 | 155 | 155 |
+| no_load | 1 | 247 | 247 |
+| power_down (fast_hot) | 1 | 94 | 94 |
+| outer_step | 2 loads | 339, 324 | 663 |
+| bias_start | 1 | 1.4 | 1.4 |
+| pump_alone | 3 loads | 141, 142, 138 | 421 |
+| ldo_loop | 1 (two pump runs and three AC decks) | 173 | 173 |
+| stress | 1 (four decks, each under 5 minutes) | 778 | 778 |
+| trimmed | 10 samples | 243 to 289 | about 2,700 |
 
-The whole `.ci/run` took 40.4 minutes on 8 cores and 311 CPU minutes, against
-the 30-minute aim, and three benches run over 5 CPU minutes at slow_cold:
-outer_step, stress and every trimmed sample. Each of them starts its
-closed-loop transients from a full enable. Both misses are listed in
+The whole `.ci/run` took 38.3 minutes on 8 cores and 275 CPU minutes, against
+the 30-minute aim of the specification and the 25 minutes asked of this
+version. Every single ngspice run stays under 5 CPU minutes at slow_cold, but
+the stress bench as a whole does not. Both are listed as `ci_time` in
 `signoff/pending`.
