@@ -80,7 +80,7 @@ layout_png: $(PUMP_CORE_GDS)
 # each block's shortest bench at the four crossings, outside CI; a missed
 # row is a result here, so the log is kept whatever the exit status
 CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_passives_low,ff_passives_high
-CROSSING_BENCHES := bias_start limit_loop clamp_loop ldo_loop startup no_load pump_alone trimmed
+CROSSING_BENCHES := bias_start limit_loop clamp_loop ldo_loop startup startup_no_load no_load pump_alone trimmed
 
 crossings: netlists layout
 	@mkdir -p $(BUILD)

@@ -1,4 +1,3 @@
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -37,7 +36,6 @@ METERS = [
 ]
 
 METER_NAMES = list(dict.fromkeys(name for _, _, name in METERS))
-ENABLE_DECK = ROOT / "benches" / "no_load_enable.sp"
 BLOCKS_DECK = ROOT / "benches" / "no_load_blocks.sp"
 BREAKDOWN_PERIODS = 20
 
@@ -95,24 +93,9 @@ def breakdown(data, start, stop):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--enable", type=float, required=True)
-    parser.add_argument("--start", type=float, required=True)
-    args = parser.parse_args()
     env = spice_run.environment()
     folder = Path(env["SIGNOFF_DIR"])
     header, cells = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-
-    # FROM ENABLE, NO METERS
-    enable = folder / "enable"
-    log = spice_run.run(spice_run.deck_from(ENABLE_DECK, header, cells, t_enable=args.enable), "no_load", enable)
-    cpu = spice_run.cpu_seconds(log)
-    data = measure.read_wrdata(enable / "no_load.txt", ["i(vdd)", "i(vdd18)", "v(vout)"])
-    time = data["time"]
-    start, stop = measure.whole_periods(args.start, time[-1])
-    drawn = -(data["i(vdd)"] + data["i(vdd18)"])
-    print(f"idd_ma = {1e3 * measure.interval_mean(time, drawn, start, stop):.5g}")
-    print(f"peak_v = {float(data['v(vout)'][time >= args.enable].max()):.5g}")
 
     # BY BLOCK, FROM THE REGULATING STATE
     blocks = folder / "blocks"
@@ -125,7 +108,7 @@ def main():
     (blocks / "regulating_metered.spice").write_text(
         regulating.replace(TOP_INCLUDE, f".include {blocks / 'coolpump_metered.spice'}"))
     log = spice_run.run(spice_run.deck_from(BLOCKS_DECK, header, cells), "no_load_blocks", blocks)
-    cpu += spice_run.cpu_seconds(log)
+    cpu = spice_run.cpu_seconds(log)
     names = ["i(vdd)", "i(vdd18)", "v(vout)"] + [f"i(v.xdut.vsense_{name})" for name in METER_NAMES]
     data = measure.read_wrdata(blocks / "no_load_blocks.txt", names)
     stop = data["time"][-1]
@@ -135,7 +118,7 @@ def main():
     parts, total = breakdown(data, start, stop)
     for name, value in parts.items():
         print(f"{name} = {1e3 * value:.5g}")
-    print(f"blocks_total_ma = {1e3 * total:.5g}")
+    print(f"idd_ma = {1e3 * total:.5g}")
     print(f"parts_error_ua = {1e6 * (sum(parts.values()) - total):.3g}")
     print(f"cpu_s = {cpu:.4g}")
 

@@ -9,7 +9,7 @@ coolpump efficiency and ripple at 200 uA
 * The output stays near 10 V from the start, so a plain sink serves.
 iload vout 0 200u
 
-.tran 1n 2.8u 0 5n
+.tran 1n 2.5u 0 5n
 .control
 save v(vout) i(vdd) i(vdd18) v(vdd) v(vdd18) v(xdut.vin) v(vref) v(xdut.ph1) v(xdut.ph2) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.a4) v(xdut.xpump.b4)
 run

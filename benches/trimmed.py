@@ -19,7 +19,7 @@ TARGET = 10.0
 NOMINAL_CODE = 16
 CODES = range(32)
 # load and length of each closed-loop run
-LOADS = {"0ua": (0.0, 1.7e-6), "200ua": (200e-6, 1.8e-6)}
+LOADS = {"0ua": (0.0, 2e-6), "200ua": (200e-6, 1.8e-6)}
 
 # production trim runs at room temperature and nominal supply
 TRIM_TEMP = 27
@@ -97,10 +97,10 @@ def corner_start(header):
     return {"mim_scale": f"{mim_scale:.5g}", "ldo_slope": f"{SELECTOR_SLOPE * BOLTZMANN_VOLT * temperature:.4g}"}
 
 
-def closed_loop(env, folder, code, expected, load, current, stop):
+def closed_loop(env, folder, code, start, load, current, stop):
     deck = spice_run.deck_from(
         LOOP_DECK, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-        code=code, vout_start=f"{expected:.4f}", iload=f"{current:g}", stop=f"{stop:g}",
+        code=code, vout_start=f"{start:.4f}", iload=f"{current:g}", stop=f"{stop:g}",
         **corner_start(env["SIGNOFF_HEADER"]),
     )
     run_folder = folder / f"loop_{load}"
@@ -125,16 +125,19 @@ def main():
     code, spare, expected = choose_code(untrimmed, ratios)
     offset = found["feedback"] - found["reference"]
 
-    # the same blocks at the corner's own temperature and supply, for the
-    # ratio that the closed loop must share
+    # The same blocks at the corner's own temperature and supply give the
+    # output that the closed loop starts from, and the ratio that it must
+    # share.
     corner, corner_cpu = trim(env, folder / "corner", env["SIGNOFF_HEADER"])
-    corner_ratio = divider_ratios(corner)[code]
+    corner_ratios = divider_ratios(corner)
+    corner_ratio = corner_ratios[code]
+    start = corner["balance"] * corner_ratios[NOMINAL_CODE] / corner_ratio
     cpu += corner_cpu
 
     # CLOSED LOOP AT EACH LOAD
     levels = {}
     for load, (current, stop) in LOADS.items():
-        level, drift, ratio, loop_cpu = closed_loop(env, folder, code, expected, load, current, stop)
+        level, drift, ratio, loop_cpu = closed_loop(env, folder, code, start, load, current, stop)
         cpu += loop_cpu
         if abs(ratio - corner_ratio) > RATIO_AGREEMENT * corner_ratio:
             raise MeasureError(

@@ -1,8 +1,9 @@
 * coolpump trimmed output, closed loop at one load
 
-* The whole supply starts near its regulating state at the output that the
-* trim DC bench expects for the chosen code. A script sets code, vout_start,
-* iload and stop before this text.
+* The whole supply starts near its regulating state, at the output that the
+* trim DC bench gives for the chosen code at the run's own corner. A script
+* sets code, vout_start, iload, stop, mim_scale and ldo_slope before this
+* text.
 .param t_reference=1 reference_step=0 t_test=1 t_test_end=2
 .param iload_start={iload}
 .include benches/regulating.spice

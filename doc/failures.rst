@@ -596,8 +596,9 @@ Cause
    inside ngspice was not looked into.
 
 Fix
-   The enable run carries no meters, and the breakdown by block comes from a
-   separate 1.8 us metered run from the regulating state.
+   The start-up at no load became a bench of its own without meters
+   (``startup_no_load``), and ``no_load`` is a 1.8 us metered run from the
+   regulating state.
 
 Trim sweep cost a gmin stepping per point
 -----------------------------------------

@@ -171,19 +171,29 @@ phase to 2 MHz.
 
 The top level `spice/coolpump.spice` instantiates the cells and adds the
 estimated wire loads of the long nets between blocks; the drawn core holds
-its own wiring, and none of those loads lay inside it. The benches are plain
-ngspice decks in `benches/`, around the whole supply except `bias_start` (the
-bias with its loads) and `pump_alone` (the pump and its clock generator from
-a fixed VIN). `startup`, `no_load`, `power_down` and the enable deck of
-`stress` start from enable; `steady`, `load_step`, `outer_step`, `trimmed`
-and the trim decks of `stress` start near their settled state
-(`benches/regulating.spice`) and fail if their output still drifts.
-`no_load`, `ldo_loop`, `limit_loop`, `clamp_loop`, `stress` and `trimmed` are
-scripts that write and run their own decks; `no_load` adds zero-volt meters
-to a copy of the top level in its run folder to split the supply current by
-block. Their measurements are in `benches/measure.py`, tested in `tests/`.
-The design review is in `doc/design_review.rst`, the failures met on the
-way in `doc/failures.rst` and the crossings in `doc/crossings.rst`.
+its own wiring, and none of those loads lay inside it. The bias, the outer
+amplifier, the comparator and the divider come first in the top level,
+because ngspice draws each device's mismatch in the order of instantiation
+and the trim DC bench holds these four alone in the same order.
+
+The benches are plain ngspice decks in `benches/`, around the whole supply
+except `bias_start` (the bias with its loads), `pump_alone` (the pump and its
+clock generator from a fixed VIN) and the trim DC bench. `startup`,
+`startup_no_load`, `power_down` and the enable deck of `stress` start from
+enable. `steady`, `load_step`, `outer_step`, `no_load`, `trimmed` and the
+trim decks of `stress` start near their regulating state, which
+`benches/regulating.spice` computes at the run's own corner, code and load
+from the pump equation. Each of them prints how far its output still drifts
+over its last clock periods, and rows of the project's own bound that
+figure, so a run that has not settled fails. `no_load`, `ldo_loop`,
+`limit_loop`, `clamp_loop`, `stress` and `trimmed` are scripts that fill
+plain decks of `benches/` with their parameters and run them; `no_load`
+runs a copy of the top level with zero-volt meters on the block supplies
+and the phase pins to split the supply current by block. Their measurements
+are in `benches/measure.py`, `benches/settling.py` and the scripts, tested
+in `tests/`. The design review is in `doc/design_review.rst`, the failures
+met on the way in `doc/failures.rst` and the crossings in
+`doc/crossings.rst`.
 
 ## Layout
 
