@@ -1,7 +1,7 @@
 * The whole supply with EN high from t=0 and its capacitors started near the
 * regulating state. A deck sets code, vout_start, iload_start, t_reference,
-* reference_step, t_test, t_test_end, mim_scale and ldo_slope before it
-* includes this file.
+* reference_step, t_test, t_test_end, mim_scale, ldo_slope and ldo_offset
+* before it includes this file.
 
 .include spice/coolpump.spice
 
@@ -51,9 +51,10 @@ xdut vdd vdd18 0 vout vref clk en test trim4 trim3 trim2 trim1 trim0 cmp_clk cmp
 * parallel gates of its input pair, so near VREF it follows a soft minimum,
 * VIN / 2 = -s ln(exp(-VREF_LDO / s) + exp(-VREF / s)), with s about
 * 2 kT/q (0.053 V at 27 C and 0.045 V at -20 C in a DC sweep of the LDO).
-* VREF_LDO and the compensation node start at its inverse, and the soft
-* start at its end.
-.param vref_ldo_start = {vin_start / 2 + ldo_slope * ln(1 / (1 - exp(-(1.2 - vin_start / 2) / ldo_slope)))}
+* VREF_LDO and the compensation node start at its inverse, less the LDO's
+* own offset at VIN (ldo_offset), and the soft start at its end.
+.param ldo_half = {(vin_start - ldo_offset) / 2}
+.param vref_ldo_start = {ldo_half + ldo_slope * ln(1 / (1 - exp(-(1.2 - ldo_half) / ldo_slope)))}
 
 * The stages share the output's shortfall from 5 VIN as a settled run does,
 * 1/6, 1/6, 1/4 and 5/12 from the input. PH1 is low in the operating point,

@@ -2,8 +2,10 @@
 
 * The tester's trim state: EN and TEST high, comparator in reset, VOUT forced
 * through 10 ohm. The pump and its clock do not run in this state, so they
-* are left out, and so is the LDO. A script sets code and the trim
-* conditions vdd and vdd18 before this text.
+* are left out. The LDO rides along in its normal mode, with its reference
+* and its load from sources, so that the closed-loop runs of the same sample
+* can start from its own offset. A script sets code and the conditions vdd
+* and vdd18 before this text.
 
 vdd vdd 0 {vdd}
 vdd18 vdd18 0 {vdd18}
@@ -45,17 +47,22 @@ rtrim2 trim2_source trim2 50
 rtrim1 trim1_source trim1 50
 rtrim0 trim0_source trim0 50
 
-* CODE-SETTING BLOCKS
+* LDO IN ITS NORMAL MODE
+* reference and pump input at the regulating state with no load
+vldo_reference ldo_reference 0 1.03
+rtestv_ldo testv_ldo 0 50
+iload_vin vin 0 0.7m
+
+* BLOCKS
 * Same instance names and order as in the top level, so that each device
 * draws the mismatch it draws in the whole supply.
 xbias vdd 0 env envb ib_ldo ib_ota bias
 xamp vdd 0 ib_ota env envb testv testvb preset vref ss vfb vref_ldo pre outer_amp
 xcmp vdd 0 cmp_clkv pre vref cmp_high cmp_low comparator
 xdiv vout 0 vdd18 trim4 trim3 trim2 trim1 trim0 vfb divider
+xldo vdd 0 ib_ldo env envb testv_ldo vref ldo_reference vin ldo
 
 * NEXT STAGES
-* LDO bias input, as its diode-connected mirror
-xldo_mirror ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_g5v0d10v5 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cvref_ldo vref_ldo 0 60f
 ccmp_high cmp_high 0 5f
 ccmp_low cmp_low 0 5f
@@ -138,5 +145,14 @@ let balance = v(vout)
 let feedback = v(vfb)
 let residual = v(pre) - v(vref)
 echo "result balance=$&balance feedback=$&feedback residual=$&residual"
+let input = v(vin)
+echo "result ldo_light=$&input"
+
+* the LDO again at the regulating state with 200 uA
+alter vldo_reference dc=1.14
+alter iload_vin dc=1.7m
+op
+let input = v(vin)
+echo "result ldo_full=$&input"
 .endc
 .end

@@ -18,8 +18,11 @@ LOOP_DECK = ROOT / "benches" / "trimmed_loop.sp"
 TARGET = 10.0
 NOMINAL_CODE = 16
 CODES = range(32)
-# load and length of each closed-loop run
-LOADS = {"0ua": (0.0, 2e-6), "200ua": (200e-6, 1.8e-6)}
+# load and length of each closed-loop run, and the LDO point of the trim
+# bench at that load: its reference (set in benches/trim_dc.sp) and result
+LOADS = {"0ua": (0.0, 1.5e-6), "200ua": (200e-6, 1.4e-6)}
+LDO_POINTS = {"0ua": (1.03, "ldo_light"), "200ua": (1.14, "ldo_full")}
+REFERENCE = 1.2
 
 # production trim runs at room temperature and nominal supply
 TRIM_TEMP = 27
@@ -97,11 +100,24 @@ def corner_start(header):
     return {"mim_scale": f"{mim_scale:.5g}", "ldo_slope": f"{SELECTOR_SLOPE * BOLTZMANN_VOLT * temperature:.4g}"}
 
 
-def closed_loop(env, folder, code, start, load, current, stop):
+def soft_minimum(reference_ldo, slope):
+    """The LDO's reference, the lower of VREF_LDO and VREF through two
+    parallel gates of its input pair."""
+    return -slope * np.log(np.exp(-reference_ldo / slope) + np.exp(-REFERENCE / slope))
+
+
+def ldo_offset(found, load, slope):
+    """VIN of the trim bench's LDO against twice its reference, at the LDO
+    point of the load."""
+    reference_ldo, name = LDO_POINTS[load]
+    return found[name] - 2 * soft_minimum(reference_ldo, slope)
+
+
+def closed_loop(env, folder, code, start, load, current, stop, offset):
     deck = spice_run.deck_from(
         LOOP_DECK, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
         code=code, vout_start=f"{start:.4f}", iload=f"{current:g}", stop=f"{stop:g}",
-        **corner_start(env["SIGNOFF_HEADER"]),
+        ldo_offset=f"{offset:.5f}", **corner_start(env["SIGNOFF_HEADER"]),
     )
     run_folder = folder / f"loop_{load}"
     log = spice_run.run(deck, "loop", run_folder)
@@ -137,7 +153,9 @@ def main():
     # CLOSED LOOP AT EACH LOAD
     levels = {}
     for load, (current, stop) in LOADS.items():
-        level, drift, ratio, loop_cpu = closed_loop(env, folder, code, start, load, current, stop)
+        shift = ldo_offset(corner, load, float(corner_start(env["SIGNOFF_HEADER"])["ldo_slope"]))
+        print(f"ldo_offset_{load}_mv = {1e3 * shift:.4g}")
+        level, drift, ratio, loop_cpu = closed_loop(env, folder, code, start, load, current, stop, shift)
         cpu += loop_cpu
         if abs(ratio - corner_ratio) > RATIO_AGREEMENT * corner_ratio:
             raise MeasureError(

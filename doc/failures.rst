@@ -614,3 +614,25 @@ Fix
    The tester's force source is servoed to the comparator's threshold in the
    bench, so one operating point gives the balance. It agreed with the swept
    balance within 0.3 mV of output.
+
+Each sample's LDO offset set the length of the trimmed runs
+-----------------------------------------------------------
+
+Symptom
+   ``trimmed`` at slow_cold, sample 5: the no-load run dipped by 50 mV in
+   its first 300 ns and still drifted by 2.48 mV over 10 clock periods
+   after 1.7 us, against 2 mV. VREF_LDO had to rise by 16 mV from its
+   starting state.
+
+Cause
+   The LDO's own offset, which mismatch spreads over about -30 to +33 mV
+   at VIN at slow_cold, was not part of the starting state, and the outer
+   loop works such an error off through its slow pole.
+
+Fix
+   The LDO moved up to fifth place in the top level and rides along in
+   the trim DC bench in its normal mode, with its reference and its load
+   from sources at the no-load and 200 uA operating points. Its offset at
+   VIN is passed to the closed-loop runs. ``trimmed`` at slow_cold with its
+   ten samples then drifts by 0.98 mV at most after 1.5 us at no load and
+   1.4 us at 200 uA.

@@ -3,15 +3,16 @@
 .subckt coolpump VDD VDD18 VSS VOUT VREF CLK EN TEST TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
 + CMP_CLK CMP_OUT
 
-* CODE-SETTING BLOCKS
-* These four come first and in this order, because ngspice draws the
+* BLOCKS OF THE TRIM DC BENCH
+* These five come first and in this order, because ngspice draws the
 * mismatch of each device in the order of instantiation. The trim DC bench
-* holds the same four alone in the same order, so a sample's code is found
-* on the mismatch that its closed-loop runs see.
+* holds the same five alone in the same order, so a sample's code and its
+* LDO offset are found on the mismatch that its closed-loop runs see.
 xbias VDD VSS ENV ENVB IB_LDO IB_OTA bias
 xamp VDD VSS IB_OTA ENV ENVB TESTV TESTVB PRESET VREF SS VFB VREF_LDO PRE outer_amp
 xcmp VDD VSS CMP_CLKV PRE VREF CMP_HIGH CMP_LOW comparator
 xdiv VOUT VSS VDD18 TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VFB divider
+xldo VDD VSS IB_LDO ENV ENVB TESTV VREF VREF_LDO VIN ldo
 
 * INPUT LEVEL SHIFTERS
 * EN gates the clock shifters, so a running CLK draws nothing in power-down
@@ -20,9 +21,8 @@ xshift_test TEST VDD18 VDD18 VDD VSS TESTV TESTVB level_up
 xshift_clk CLK EN VDD18 VDD VSS CLKV CLKVB level_up
 xshift_cmp CMP_CLK EN VDD18 VDD VSS CMP_CLKV CMP_CLKVB level_up
 
-* SOFT START AND LDO
+* SOFT START
 xsoft VDD VSS CLKV ENV TESTV SS PRESET soft_start
-xldo VDD VSS IB_LDO ENV ENVB TESTV VREF VREF_LDO VIN ldo
 
 * PUMP
 xclock VIN VSS CLKV ENV TESTV PH1 PH2 clock_gen

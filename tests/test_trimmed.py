@@ -114,3 +114,20 @@ def test_deck_from_puts_the_title_first_and_the_parameters_before_the_body(tmp_p
     assert lines[:5] == ["* title line", ".include head.spice", ".include cells.spice",
                          ".param code=17", ".param stop=1.5e-06"]
     assert lines[5] == ".include benches/regulating.spice"
+
+
+def test_soft_minimum_follows_the_lower_input():
+    assert trimmed.soft_minimum(1.0, 0.05) == pytest.approx(1.0 - 0.05 * np.log(1 + np.exp(-4)), abs=1e-9)
+    assert trimmed.soft_minimum(1.4, 0.05) == pytest.approx(1.2, abs=1e-3)
+    assert trimmed.soft_minimum(1.2, 0.05) == pytest.approx(1.2 - 0.05 * np.log(2), abs=1e-9)
+
+
+def test_ldo_offset_is_vin_against_twice_the_reference():
+    slope = 0.05
+    light = 2 * trimmed.soft_minimum(1.03, slope) - 0.012
+    full = 2 * trimmed.soft_minimum(1.14, slope) + 0.004
+    found = {"ldo_light": light, "ldo_full": full}
+    assert trimmed.ldo_offset(found, "0ua", slope) == pytest.approx(-0.012)
+    assert trimmed.ldo_offset(found, "200ua", slope) == pytest.approx(0.004)
+    with pytest.raises(KeyError):
+        trimmed.ldo_offset({"ldo_light": light}, "200ua", slope)

@@ -172,9 +172,10 @@ phase to 2 MHz.
 The top level `spice/coolpump.spice` instantiates the cells and adds the
 estimated wire loads of the long nets between blocks; the drawn core holds
 its own wiring, and none of those loads lay inside it. The bias, the outer
-amplifier, the comparator and the divider come first in the top level,
-because ngspice draws each device's mismatch in the order of instantiation
-and the trim DC bench holds these four alone in the same order.
+amplifier, the comparator, the divider and the LDO come first in the top
+level, because ngspice draws each device's mismatch in the order of
+instantiation and the trim DC bench holds these five alone in the same
+order.
 
 The benches are plain ngspice decks in `benches/`, around the whole supply
 except `bias_start` (the bias with its loads), `pump_alone` (the pump and its
