@@ -179,9 +179,9 @@ committed here, with the extracted pump core.
      - A minimum NMOS beside every PMOS tap gate of the divider, so VFB
        follows VOUT from zero; a soft-start step of 1/300 of VDD per clock
        period; the VREF_LDO clamp stacked under SS. In the CI run of the
-       README the no-load peaks are 9.994 to 10.018 V and the 200 uA
-       start-up peaks 9.995 to 10.070 V over the three corners.
-     - ``no_load.peak_v`` (row ``startup_peak_no_load`` of the project's
+       README the no-load peaks are 9.994 to 10.017 V and the 200 uA
+       start-up peaks 9.995 to 10.062 V over the three corners.
+     - ``startup_no_load.peak_v`` (row ``startup_peak_no_load`` of the project's
        own, at most 10.5 V) and ``startup.peak_v`` at every corner, and at
        four crossings (``doc/crossings.rst``)
    * - V2
@@ -210,7 +210,7 @@ committed here, with the extracted pump core.
    * - V4
      - pump_equation at fast_hot and 200 uA: 5.53 % against 5 %.
      - serious
-     - Not closed. With the extracted core it was 6.61 %, and 5.91 % with
+     - Not closed. With the extracted core it was 6.61 %, and 5.85 % with
        the stacked MIM and the phase drivers of V5 (CI run of the README).
        The attempts are recorded in ``doc/failures.rst``.
      - ``pump_alone.error_pct``, pending ``pump_equation``
@@ -228,14 +228,24 @@ committed here, with the extracted pump core.
        typical 33.8 % (CI run of the README); the 40 % stretch is missed.
      - ``no_load`` breakdown, ``steady.eff_pct``, pending ``efficiency``
    * - V6
-     - CI time: 34 minutes and 260 CPU minutes, most of it in the closed
-       loops from a full enable.
-     - moderate
-     - ``trimmed``, ``outer_step`` and the trim decks of ``stress`` start
-       from ``benches/regulating.spice`` near their settled state, and each
-       fails if its output still drifts (``benches/settling.py``). Start-up
-       itself stays in ``startup``, ``no_load`` and the stress enable deck.
-     - the CPU table of the README
+     - CI time: 311 CPU minutes in the CI of 7a60c63, too much for CI to end
+       within 120 minutes on a 2-core machine. Each trimmed sample (283 to
+       299 CPU s at slow_cold) and each outer step started from a full
+       enable.
+     - serious
+     - Every run uses KLU and a 5 ns maximum step. The closed-loop runs
+       start from the state that ``benches/regulating.spice`` computes at
+       their own corner, code and load: VIN from the pump equation with C_eff
+       and the stray loss scaled by the corner's MIM density, VREF_LDO
+       through the soft minimum of the LDO's reference, flying nodes by
+       phase, wells at their followers' nodes, and the pump's input current
+       drawn from VIN in the operating point alone. Each prints its drift,
+       which rows of the project's own bound. Each trimmed sample takes its
+       code from ``benches/trim_dc.sp``, a DC bench of the four code-setting
+       blocks with the tester's force servoed to the comparator's threshold.
+       The whole run took 104.3 CPU minutes (CI run of the README).
+     - the CPU table of the README, the rows ending in ``_settled`` and
+       ``trim_spare_codes``
    * - V7
      - The VREF_LDO clamp and the LDO's current limit are loops while they
        act, and their stability was not shown.
@@ -244,7 +254,7 @@ committed here, with the extracted pump core.
        print the loop gain, with rows of the project's own at 45 deg. The
        limit loop oscillated and got 3 pF with a 1.3 kohm zero resistor on
        its sense node. The least margins are 72 deg for the limit with VIN
-       shorted and 98 deg for the clamp, both at fast_hot (CI run of the
+       shorted at fast_hot and 98.8 deg for the clamp at slow_cold (CI run of the
        README).
      - ``limit_loop`` and ``clamp_loop`` at every corner
    * - V8
@@ -252,9 +262,13 @@ committed here, with the extracted pump core.
        which holds only if the reference and feedback paths share their
        frequency response.
      - moderate
-     - Tian's two injections at FB with the same pump load; the closed-loop
-       figure is printed beside it as a cross-check.
-     - ``ldo_loop`` and ``tests/test_loop_gain.py``
+     - Tian's two injections at FB with the pump's averaged load at light
+       and full load; the rows read that figure, the crossover frequency
+       and the gain margin are printed, and the closed-loop figure is
+       printed beside it as a cross-check. The two agree within 1.8 deg
+       at every corner (CI run of the README), so no failure note was
+       needed.
+     - ``ldo_loop`` at every corner and ``tests/test_loop_gain.py``
 
 Review of the v0.2 changes
 --------------------------

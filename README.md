@@ -31,85 +31,109 @@ which view it comes from.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit
-0459cfa (2026-12-22), which ran `signoff run signoff/coolpump.toml` with the
-extracted pump core and the schematic of every other block. In that run one
-trimmed sample (slow_cold sample 5) stopped at its own settling check, 1.02 mV
-of drift at 200 uA against 1 mV, so the trimmed rows at slow_cold cover the
-other 9 samples; the commit after it gives the closed loop 0.5 us more after
-the load step. Trimmed rows give the range over the fixed-seed mismatch
-samples of each corner. Rows marked (own) are the project's own rows in
-`signoff/coolpump.toml`, and rows marked pending are listed in
-`signoff/pending` with their reason.
+Every figure below comes from one run: `.ci/run` with an empty HOME on a
+clean clone of commit 7510403 (2026-12-23), which ran `signoff run` on
+`signoff/coolpump.toml` (the extracted pump core with `pump_wells`, and the
+schematic of every other block) and on `signoff/pump_core.toml`. It ended in
+SIGNOFF OPEN for both, with every failure on `signoff/pending`. Trimmed rows
+give the range over the ten fixed-seed mismatch samples of each corner. Rows
+marked (own) are the project's own rows in `signoff/coolpump.toml`, and rows
+marked pending are listed in `signoff/pending` with their reason.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| regulates, regulates_typical | startup.vout_v | 9.75 to 10.25 V | 9.979 | 9.984 | 9.974 | met |
-| startup_time | startup.settle_us | at most 6 us | 3.50 | 3.58 | 3.46 | met |
-| startup_peak | startup.peak_v | at most 10.5 V | 9.995 | 10.070 | 9.995 | met |
-| startup_peak_no_load (own) | no_load.peak_v | at most 10.5 V | 10.006 | 9.994 | 10.018 | met |
-| trimmed_output_0ua | trimmed.vout_0ua_v | 9.75 to 10.25 V | 9.985 to 10.006 | 9.982 to 10.010 | 9.992 to 10.011 | met |
-| trimmed_output_200ua | trimmed.vout_200ua_v | 9.75 to 10.25 V | 9.946 to 9.997 | 9.975 to 10.002 | 9.945 to 10.001 | met |
-| untrimmed_spread (stretch) | trimmed.vout_untrimmed_v, mean and 3 sigma | none | 9.978 +- 0.172 | 9.975 +- 0.181 | 9.985 +- 0.164 | printed |
-| load_step_droop | load_step.droop_mv | at most 600 mV | 311 | 294 | 331 | met |
-| load_step_settling | load_step.settle_pct | at most 2 % | 0.220 | 0.098 | 0.316 | met |
-| load_step_overshoot | load_step.overshoot_mv | at most 150 mV | 0.09 | 0.04 | 1.14 | met |
+| regulates, regulates_typical | startup.vout_v | 9.75 to 10.25 V | 9.981 | 9.986 | 9.978 | met |
+| startup_time | startup.settle_us | at most 6 us | 3.51 | 3.57 | 3.46 | met |
+| startup_peak | startup.peak_v | at most 10.5 V | 9.995 | 10.062 | 9.995 | met |
+| startup_peak_no_load (own) | startup_no_load.peak_v | at most 10.5 V | 10.006 | 9.994 | 10.017 | met |
+| trimmed_output_0ua | trimmed.vout_0ua_v | 9.75 to 10.25 V | 9.989 to 10.001 | 9.983 to 10.010 | 9.991 to 10.004 | met |
+| trimmed_output_200ua | trimmed.vout_200ua_v | 9.75 to 10.25 V | 9.945 to 9.991 | 9.963 to 10.007 | 9.937 to 9.979 | met |
+| untrimmed_spread (stretch) | trimmed.vout_untrimmed_v, mean and 3 sigma | none | 9.981 +- 0.170 | 9.975 +- 0.178 | 9.986 +- 0.165 | printed |
+| trim_spare_codes (own) | trimmed.spare_codes | at least 2 | 9 to 15 | 8 to 15 | 9 to 15 | met |
+| load_step_droop | load_step.droop_mv | at most 600 mV | 310 | 293 | 330 | met |
+| load_step_settling | load_step.settle_pct | at most 2 % | 0.243 | 0.180 | 0.303 | met |
+| load_step_overshoot | load_step.overshoot_mv | at most 150 mV | 0.99 | 2.09 | 0.04 | met |
 | load_step_overshoots | load_step.overshoots | at most 1 | 0 | 0 | 0 | met |
 | efficiency | steady.eff_pct | at least 28 % | 33.8 | 38.3 | 29.8 | met |
 | efficiency_typical (stretch) | steady.eff_pct | at least 40 % | 33.8 |  |  | missed |
-| ripple | steady.ripple_mv | at most 100 mV | 20.1 | 16.9 | 24.4 | met |
-| vin_clamp_margin (own) | steady.vin_clamp_margin_v | at least 0 V | 0.110 | 0.140 | 0.071 | met |
-| mim_margin (own) | steady.mim_margin_v | at least 0 V | 0.664 | 0.703 | 0.617 | met |
-| no_load_current | no_load.idd_ma | at most 1.2 mA | 0.797 |  |  | met |
-| power_down_current (stretch) | power_down.idd_ua | at most 1 uA |  |  | 0.832 | met |
+| ripple | steady.ripple_mv | at most 100 mV | 19.6 | 17.0 | 24.1 | met |
+| vin_clamp_margin (own) | steady.vin_clamp_margin_v | at least 0 V | 0.111 | 0.141 | 0.072 | met |
+| mim_margin (own) | steady.mim_margin_v | at least 0 V | 0.665 | 0.704 | 0.617 | met |
+| no_load_current | no_load.idd_ma | at most 1.2 mA | 0.796 |  |  | met |
+| power_down_current (stretch) | power_down.idd_ua | at most 1 uA |  |  | 0.826 | met |
 | bias_startup | bias_start.start_us | at most 1 us | 0.232 | 0.107 | 0.039 | met |
-| ldo_phase_margin_light | ldo_loop.pm_light_deg | at least 45 deg | 69.8 | 75.8 | 63.9 | met |
-| ldo_phase_margin_full | ldo_loop.pm_full_deg | at least 45 deg | 64.5 | 69.2 | 60.2 | met |
-| outer_loop_overshoot | outer_step.overshoot_pct at 0 and 200 uA | at most 20 % | 0.66, 3.64 | 0.01, 0.40 | 3.87, 8.13 | met |
+| ldo_phase_margin_light | ldo_loop.pm_light_deg | at least 45 deg | 69.8 | 75.9 | 64.0 | met |
+| ldo_phase_margin_full | ldo_loop.pm_full_deg | at least 45 deg | 64.6 | 69.3 | 60.3 | met |
+| outer_loop_overshoot | outer_step.overshoot_pct at 0 and 200 uA | at most 20 % | 0.73, 3.18 | 0.05, 0.20 | 4.04, 8.27 | met |
 | current_limit_phase_margin_short (own) | limit_loop.pm_short_deg | at least 45 deg | 79.1 | 85.5 | 72.2 | met |
 | current_limit_phase_margin_startup_low, _high (own) | limit_loop.pm_startup_low_deg, pm_startup_high_deg | at least 45 deg | 95, 94 | 100, 99 | 90, 90 | met |
 | vref_ldo_clamp_phase_margin_ramp, _end (own) | clamp_loop.pm_ramp_deg, pm_end_deg | at least 45 deg | 107, 101 | 103, 99 | 107, 100 | met |
-| device_ratings | stress.margin_v | at least 0 V | -0.714 | -0.783 | -0.800 | pending |
-| pump_equation | pump_alone.error_pct at 0, 100 and 200 uA | at most 5 % | 4.17, 3.99, 4.01 | 3.48, 2.88, 2.44 | 4.91, 5.24, 5.91 | pending |
+| settled-state rows (own) | largest drift of each regulating run against its bound | 0.5 to 10 mV, 0.5 % | within | within | within | met |
+| device_ratings | stress.margin_v | at least 0 V | -0.716 | -0.780 | -0.800 | pending |
+| pump_equation | pump_alone.error_pct at 0, 100 and 200 uA | at most 5 % | 4.16, 3.95, 3.94 | 3.48, 2.86, 2.37 | 4.90, 5.19, 5.85 | pending |
 | model_agreement, trim_on_transistors, logic rows | | | | | | not built, pending |
 
-The trim range holds the spread: the codes chosen run from 14 to 23 of 0 to
-31, about 19 mV a code, and the outer amplifier's offset in the trim state
-runs from -16.1 to +6.2 mV over the samples.
+Signoff labels each row "on the schematic", because every block but the
+pump core is simulated from its schematic; the pump core is its extracted
+netlist in every supply bench.
+
+The settled-state rows bound how far each run that starts from its
+regulating state still drifts: the clock-averaged output over its last 10
+clock periods less that over the 10 before. Their largest figures in the run
+were 0.67 mV for `steady`, 0.54 mV for `load_step`, 0.28 and 0.09 mV before
+and after the outer step (bound 0.5 mV), 1.33 mV over 20 periods for
+`pump_alone` (bound 5 mV), 0.38 mV for `no_load`, 1.12 and 1.56 mV for the
+trimmed runs at no load and 200 uA (bound 2 mV), 0.8 mV for the trim decks
+of `stress` (bound 10 mV), and 0.36 % for the pump runs of `ldo_loop`
+(bound 0.5 %).
+
+Each sample's code comes from `benches/trim_dc.sp`, a DC bench of the bias,
+the outer amplifier, the comparator and the divider in the TEST state at
+27 C and 3.3 V, with the tester's force through 10 ohm servoed to the point
+where PRE crosses VREF. The LDO rides along in its normal mode, so that the
+sample's closed-loop runs start from its own LDO offset, and the trimmed
+bench checks that the closed loop sees the divider ratio that the trim saw.
+Over the 30 samples the outer amplifier's input offset runs from -14.3 to
++9.2 mV, the codes chosen from 12 to 23 of 0 to 31 (about 19 mV a code), and
+at least 8 codes are left to spare at the nearer end of the range.
+
+The direct loop gain of the LDO crosses over at 10.1 and 14.9 MHz (light
+and full load) at typical, with 15.8 and 12.2 dB of gain margin; the least
+gain margin is 11.9 dB, at slow_cold and full load. The closed-loop
+estimate, printed beside it, agrees within 1.8 deg at every corner.
 
 The stress bench names the device with the least margin. At fast_hot it is
-the pump MIM xpump.x5 (extracted name) at 5.80 V in the DC point of trim
+the pump MIM xpump.x3 (extracted name) at 5.80 V in the DC point of trim
 entry, against 5.0 V; at typical and slow_cold it is a pump switch that
-forward-biases its well during start-up by up to 1.09 V, against 0.3 V.
+forward-biases its well during start-up by up to 1.08 V, against 0.3 V.
 
 The supply current at no load and typical, by block (`no_load`, same run):
 
 | Block | mA |
 |---|---|
-| pump strays and crowbar | 0.448 |
-| clock drivers | 0.231 |
-| LDO (beyond what it passes) | 0.033 |
+| pump strays and crowbar | 0.445 |
+| clock drivers | 0.233 |
+| LDO (beyond what it passes) | 0.032 |
 | level shifters | 0.024 |
 | divider (referred to VDD) | 0.020 |
 | outer amplifier | 0.018 |
-| load-cap ladder (referred to VDD) | 0.008 |
-| soft start | 0.008 |
+| load-cap ladder (referred to VDD) | 0.010 |
+| soft start | 0.006 |
 | bias | 0.006 |
 | VDD18 | 0.002 |
-| total | 0.797 |
+| total | 0.796 |
 
 The pump alone, from a fixed 2.2 V input at 200 uA, in the same run:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| fitted output resistance (kohm), against 5.40 ideal with C_eff 9.26 pF | 5.39 | 4.96 | 5.96 |
-| switched stray capacitance (pF) | 4.23 | 4.19 | 4.26 |
-| phase crossing, worst time between one phase rising and the other falling through VIN/2 (ns), against 0.2 ns | 0.034 | 0.055 | 0.033 |
+| fitted output resistance (kohm), against 5.40 ideal with C_eff 9.26 pF | 5.31 | 4.85 | 5.83 |
+| switched stray capacitance (pF) | 4.23 | 4.19 | 4.27 |
+| phase crossing, worst time between one phase rising and the other falling through VIN/2 (ns), against 0.2 ns | 0.036 | 0.055 | 0.034 |
 
-`signoff run signoff/pump_core.toml` on the drawn core alone gives DRC and LVS
-clean and its row pump_core_equation at 5.52 % at fast_hot against 5 %
-(pending); that configuration did not run in the CI above, because `make
-test` stopped after the supply's configuration failed.
+`signoff run signoff/pump_core.toml` on the drawn core alone, in the same
+run, gives DRC and LVS clean and its row pump_core_equation at 5.52 % at
+fast_hot against 5 % (pending).
 
 ## Setting up
 
@@ -213,27 +237,33 @@ clean. Magic extracts no device for the well and deep n-well junctions, so
 
 ## Simulation cost
 
-CPU seconds of each bench at slow_cold in the CI run of 0459cfa, one thread
-per ngspice run (power_down runs at fast_hot alone, so its figure is given at
-that corner). Deck benches give ngspice's analysis time, script benches the
-CPU time of their child ngspice runs.
+CPU seconds of each bench at each corner in the CI run of 7510403, one
+thread per ngspice run, with the number of runs in parentheses. Deck benches
+give ngspice's analysis time, script benches the CPU time of their child
+ngspice runs. power_down runs at fast_hot alone.
 
-| Bench | Runs at slow_cold | CPU s per run | CPU s in all |
-|---|---|---|---|
-| startup | 1 | 347 | 347 |
-| load_step | 1 | 227 | 227 |
-| steady | 1 | 155 | 155 |
-| no_load | 1 | 247 | 247 |
-| power_down (fast_hot) | 1 | 94 | 94 |
-| outer_step | 2 loads | 339, 324 | 663 |
-| bias_start | 1 | 1.4 | 1.4 |
-| pump_alone | 3 loads | 141, 142, 138 | 421 |
-| ldo_loop | 1 (two pump runs and three AC decks) | 173 | 173 |
-| stress | 1 (four decks, each under 5 minutes) | 778 | 778 |
-| trimmed | 10 samples | 243 to 289 | about 2,700 |
+| Bench | typical | slow_cold | fast_hot | all corners |
+|---|---|---|---|---|
+| trimmed (10 samples, four runs each) | 831 | 729 | 805 | 2365 |
+| stress (four decks) | 326 | 332 | 344 | 1002 |
+| outer_step (2 loads) | 218 | 239 | 239 | 696 |
+| pump_alone (3 loads) | 222 | 198 | 174 | 594 |
+| startup | 179 | 153 | 151 | 484 |
+| startup_no_load | 115 | 112 | 119 | 347 |
+| no_load | 120 | 115 | 90 | 325 |
+| load_step | 82 | 80 | 77 | 240 |
+| steady | 56 | 53 | 52 | 160 |
+| ldo_loop (two pump runs and four small decks) | 42 | 45 | 41 | 128 |
+| power_down |  |  | 29 | 29 |
+| bias_start, limit_loop, clamp_loop | 3 | 4 | 3 | 11 |
+| sum | 2194 | 2060 | 2124 | 6378 |
 
-The whole `.ci/run` took 38.3 minutes on 8 cores and 275 CPU minutes, against
-the 30-minute aim of the specification and the 25 minutes asked of this
-version. Every single ngspice run stays under 5 CPU minutes at slow_cold, but
-the stress bench as a whole does not. Both are listed as `ci_time` in
-`signoff/pending`.
+The whole `.ci/run` took 104.3 CPU minutes (user and system time of every
+process it started, the pump core's configuration and the fault reruns
+included) and 14.0 minutes on 8 cores, against the 120 CPU minutes asked of
+this version. The slowest single ngspice run at slow_cold took 153 CPU s
+(`startup`), under the 5 minutes allowed. Each trimmed sample cost 68 to
+98 CPU s over its four runs. The table sums to 106.3 minutes, a little above
+the whole run's figure; ngspice's analysis time for the deck benches is
+taken from its own clock and was not checked against the process CPU time,
+so the whole run's 104.3 CPU minutes is the figure we hold to the budget.
