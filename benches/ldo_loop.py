@@ -105,22 +105,6 @@ def run_pump(folder, load, values):
     return averages, cpu
 
 
-def print_margins(case, frequency, gain):
-    crossover, margin = loop_gain.worst_margin(frequency, gain)
-    crossing, gain_margin = loop_gain.worst_gain_margin(frequency, gain)
-    print(f"gain_{case}_db = {20 * np.log10(abs(gain[0])):.4g}")
-    print(f"ugf_{case}_mhz = {crossover / 1e6:.4g}")
-    print(f"pm_{case}_deg = {margin:.4g}")
-    if crossing is None:
-        print(f"note: {case}: the phase stays above -180 deg up to {frequency[-1] / 1e6:.4g} MHz, "
-              f"so gm_{case}_min_db is the margin at the end of the sweep, a lower bound")
-        print(f"gm_{case}_min_db = {gain_margin:.4g}")
-    else:
-        print(f"f180_{case}_mhz = {crossing / 1e6:.4g}")
-        print(f"gm_{case}_db = {gain_margin:.4g}")
-    return margin
-
-
 # BENCH
 
 def main():
@@ -175,7 +159,7 @@ def main():
         print(f"supply_{load}_ma = {supply * 1e3:.4g}")
 
         frequency, gain = loop_gain.read_loop_gain(folder, f"loop_{load}")
-        direct = print_margins(load, frequency, gain)
+        direct = loop_gain.print_margins(load, frequency, gain)
 
         # closed-loop cross-check, valid only while reference and feedback share one response
         data = measure.read_wrdata(folder / f"closed_{load}.txt", ["real_part", "imag_part"])
@@ -192,7 +176,7 @@ def main():
     stopped = {"g_switched": 0, "c_series": 0, "i_transfer": 0}
     cpu += run_ac(folder, "trim", {"vin_level": TRIM_VIN, "testing": 1, **stopped})
     frequency, gain = loop_gain.read_loop_gain(folder, "loop_trim")
-    print_margins("trim", frequency, gain)
+    loop_gain.print_margins("trim", frequency, gain)
     print(f"cpu_s = {cpu:.4g}")
 
 

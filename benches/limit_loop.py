@@ -1,8 +1,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop_gain  # noqa: E402
@@ -74,11 +72,8 @@ def main():
         cpu += spice_run.cpu_seconds(log)
         point = spice_run.results(log, case)
         frequency, gain = loop_gain.read_loop_gain(folder, case)
-        crossover, margin = loop_gain.worst_margin(frequency, gain)
         print(f"limit_{case}_ma = {point['current'] * 1e3:.4g}")
-        print(f"gain_{case}_db = {20 * np.log10(abs(gain[0])):.4g}")
-        print(f"ugf_{case}_mhz = {crossover / 1e6:.4g}")
-        print(f"pm_{case}_deg = {margin:.4g}")
+        loop_gain.print_margins(case, frequency, gain)
     print(f"cpu_s = {cpu:.4g}")
 
 

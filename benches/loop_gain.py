@@ -199,3 +199,21 @@ def read_loop_gain(folder, prefix):
         current["current_real"] + 1j * current["current_imag"],
     )
     return voltage["time"], gain
+
+
+def print_margins(case, frequency, gain):
+    """Print the low-frequency gain, crossover, phase margin and gain margin
+    of one case; return the phase margin."""
+    crossover, margin = worst_margin(frequency, gain)
+    crossing, gain_margin = worst_gain_margin(frequency, gain)
+    print(f"gain_{case}_db = {20 * np.log10(abs(gain[0])):.4g}")
+    print(f"ugf_{case}_mhz = {crossover / 1e6:.4g}")
+    print(f"pm_{case}_deg = {margin:.4g}")
+    if crossing is None:
+        print(f"note: {case}: the phase stays above -180 deg up to {frequency[-1] / 1e6:.4g} MHz, "
+              f"so gm_{case}_min_db is the margin at the end of the sweep, a lower bound")
+        print(f"gm_{case}_min_db = {gain_margin:.4g}")
+    else:
+        print(f"f180_{case}_mhz = {crossing / 1e6:.4g}")
+        print(f"gm_{case}_db = {gain_margin:.4g}")
+    return margin

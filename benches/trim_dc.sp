@@ -146,13 +146,15 @@ let feedback = v(vfb)
 let residual = v(pre) - v(vref)
 echo "result balance=$&balance feedback=$&feedback residual=$&residual"
 let input = v(vin)
-echo "result ldo_light=$&input"
+let reference_ldo = v(ldo_reference)
+echo "result ldo_light=$&input ldo_light_reference=$&reference_ldo"
 
 * the LDO again at the regulating state with 200 uA
 alter vldo_reference dc=1.14
 alter iload_vin dc=1.7m
 op
 let input = v(vin)
-echo "result ldo_full=$&input"
+let reference_ldo = v(ldo_reference)
+echo "result ldo_full=$&input ldo_full_reference=$&reference_ldo"
 .endc
 .end

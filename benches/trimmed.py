@@ -18,10 +18,10 @@ LOOP_DECK = ROOT / "benches" / "trimmed_loop.sp"
 TARGET = 10.0
 NOMINAL_CODE = 16
 CODES = range(32)
-# load and length of each closed-loop run, and the LDO point of the trim
-# bench at that load: its reference (set in benches/trim_dc.sp) and result
+# load and length of each closed-loop run, and the trim bench's LDO point
+# at that load
 LOADS = {"0ua": (0.0, 1.5e-6), "200ua": (200e-6, 1.4e-6)}
-LDO_POINTS = {"0ua": (1.03, "ldo_light"), "200ua": (1.14, "ldo_full")}
+LDO_POINTS = {"0ua": "ldo_light", "200ua": "ldo_full"}
 REFERENCE = 1.2
 
 # production trim runs at room temperature and nominal supply
@@ -29,9 +29,9 @@ TRIM_TEMP = 27
 TRIM_VDD = 3.3
 TRIM_VDD18 = 1.8
 
-BALANCE_ERROR = 1e-3
+BALANCE_ERROR = 1e-3  # PRE - VREF left by the servo, V
 SELECTOR_SLOPE = 2.05  # soft minimum of the LDO's reference, in kT/q
-BOLTZMANN_VOLT = 8.617e-5  # k/q, V/K  # PRE - VREF left by the servo, V
+BOLTZMANN_VOLT = 8.617e-5  # k/q, V/K
 
 # The divider ratio that the closed loop sees must be the one the trim
 # saw. Samples differ by about 3e-3, and the trim bench prints six digits.
@@ -109,15 +109,15 @@ def soft_minimum(reference_ldo, slope):
 def ldo_offset(found, load, slope):
     """VIN of the trim bench's LDO against twice its reference, at the LDO
     point of the load."""
-    reference_ldo, name = LDO_POINTS[load]
-    return found[name] - 2 * soft_minimum(reference_ldo, slope)
+    name = LDO_POINTS[load]
+    return found[name] - 2 * soft_minimum(found[f"{name}_reference"], slope)
 
 
-def closed_loop(env, folder, code, start, load, current, stop, offset):
+def closed_loop(env, folder, code, start, load, current, stop, offset, corner):
     deck = spice_run.deck_from(
         LOOP_DECK, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
         code=code, vout_start=f"{start:.4f}", iload=f"{current:g}", stop=f"{stop:g}",
-        ldo_offset=f"{offset:.5f}", **corner_start(env["SIGNOFF_HEADER"]),
+        ldo_offset=f"{offset:.5f}", **corner,
     )
     run_folder = folder / f"loop_{load}"
     log = spice_run.run(deck, "loop", run_folder)
@@ -151,11 +151,12 @@ def main():
     cpu += corner_cpu
 
     # CLOSED LOOP AT EACH LOAD
+    figures = corner_start(env["SIGNOFF_HEADER"])
     levels = {}
     for load, (current, stop) in LOADS.items():
-        shift = ldo_offset(corner, load, float(corner_start(env["SIGNOFF_HEADER"])["ldo_slope"]))
+        shift = ldo_offset(corner, load, float(figures["ldo_slope"]))
         print(f"ldo_offset_{load}_mv = {1e3 * shift:.4g}")
-        level, drift, ratio, loop_cpu = closed_loop(env, folder, code, start, load, current, stop, shift)
+        level, drift, ratio, loop_cpu = closed_loop(env, folder, code, start, load, current, stop, shift, figures)
         cpu += loop_cpu
         if abs(ratio - corner_ratio) > RATIO_AGREEMENT * corner_ratio:
             raise MeasureError(

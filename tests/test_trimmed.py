@@ -126,8 +126,8 @@ def test_ldo_offset_is_vin_against_twice_the_reference():
     slope = 0.05
     light = 2 * trimmed.soft_minimum(1.03, slope) - 0.012
     full = 2 * trimmed.soft_minimum(1.14, slope) + 0.004
-    found = {"ldo_light": light, "ldo_full": full}
+    found = {"ldo_light": light, "ldo_full": full, "ldo_light_reference": 1.03, "ldo_full_reference": 1.14}
     assert trimmed.ldo_offset(found, "0ua", slope) == pytest.approx(-0.012)
     assert trimmed.ldo_offset(found, "200ua", slope) == pytest.approx(0.004)
     with pytest.raises(KeyError):
-        trimmed.ldo_offset({"ldo_light": light}, "200ua", slope)
+        trimmed.ldo_offset({"ldo_light": light, "ldo_light_reference": 1.03}, "200ua", slope)
