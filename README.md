@@ -267,3 +267,8 @@ this version. The slowest single ngspice run at slow_cold took 153 CPU s
 the whole run's figure; ngspice's analysis time for the deck benches is
 taken from its own clock and was not checked against the process CPU time,
 so the whole run's 104.3 CPU minutes is the figure we hold to the budget.
+
+A second `.ci/run` on a clean clone of 71849b6, after the bench scripts
+were tidied without changing a deck, gave the same rows and figures in
+93.4 CPU minutes and 12.6 minutes on 8 cores, with nothing else running on
+the machine.
