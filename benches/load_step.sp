@@ -1,6 +1,6 @@
 coolpump load step from 0 to 200 uA
 
-.param t_reference=1 reference_step=0 t_test=1 t_test_end=2 code=16
+.param t_reference=1 reference_step=0 t_test=1 t_test_end=2 t_disable=1 t_enable=2 code=16
 .param vout_start=10 iload_start=0
 .include benches/regulating_nominal.spice
 .include benches/regulating.spice

@@ -7,7 +7,7 @@
 * The meters on the phase pins triple the cost of a run, so this run is
 * kept short, and the start-up at no load is a bench of its own.
 .param code=16 vout_start=10 iload_start=0
-.param t_reference=1 reference_step=0 t_test=1 t_test_end=2
+.param t_reference=1 reference_step=0 t_test=1 t_test_end=2 t_disable=1 t_enable=2
 .include benches/regulating_nominal.spice
 .include regulating_metered.spice
 

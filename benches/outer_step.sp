@@ -1,7 +1,7 @@
 coolpump outer loop step of 12 mV on VREF
 
 .param iload=0
-.param t_reference=2.4u reference_step=12m t_test=1 t_test_end=2 code=16
+.param t_reference=2.4u reference_step=12m t_test=1 t_test_end=2 t_disable=1 t_enable=2 code=16
 .param vout_start=10 iload_start={iload}
 .include benches/regulating_nominal.spice
 .include benches/regulating.spice

@@ -1,7 +1,8 @@
 * The whole supply with EN high from t=0 and its capacitors started near the
 * regulating state. A deck sets code, vout_start, iload_start, t_reference,
-* reference_step, t_test, t_test_end, mim_scale, ldo_slope and ldo_offset
-* before it includes this file.
+* reference_step, t_test, t_test_end, t_disable, t_enable, mim_scale,
+* ldo_slope and ldo_offset before it includes this file. EN falls at
+* t_disable and rises again at t_enable.
 
 .include spice/coolpump.spice
 
@@ -14,7 +15,7 @@ rref vref_source vref 1k
 * LOGIC INPUTS, 50 ohm drivers with 0.3 ns edges
 vclk clk_source 0 pulse(0 {vdd18} 0 0.3n 0.3n 12.2n 25n)
 rclk clk_source clk 50
-ven en_source 0 {vdd18}
+ven en_source 0 pwl(0 {vdd18} {t_disable} {vdd18} {t_disable + 0.3n} 0 {t_enable} 0 {t_enable + 0.3n} {vdd18})
 ren en_source en 50
 vtest test_source 0 pwl(0 0 {t_test} 0 {t_test + 0.3n} {vdd18} {t_test_end} {vdd18} {t_test_end + 0.3n} 0)
 rtest test_source test 50

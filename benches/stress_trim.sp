@@ -2,7 +2,7 @@ stress, trim entry and exit from the regulating state
 
 .include stress_setup.spice
 .param t_force={t_test + 0.3u} t_release={t_test + 0.6u} t_test_end={t_test + 0.9u} t_stop={t_test + 3.4u}
-.param t_reference=1 reference_step=0 iload_start=0
+.param t_reference=1 reference_step=0 iload_start=0 t_disable=1 t_enable=2
 .include benches/regulating_nominal.spice
 .include benches/regulating.spice
 

@@ -4,7 +4,7 @@
 * trim DC bench gives for the chosen code at the run's own corner. A script
 * sets code, vout_start, iload, stop, mim_scale and ldo_slope before this
 * text.
-.param t_reference=1 reference_step=0 t_test=1 t_test_end=2
+.param t_reference=1 reference_step=0 t_test=1 t_test_end=2 t_disable=1 t_enable=2
 .param iload_start={iload}
 .include benches/regulating.spice
 
