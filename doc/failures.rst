@@ -636,3 +636,38 @@ Fix
    VIN is passed to the closed-loop runs. ``trimmed`` at slow_cold with its
    ten samples then drifts by 0.98 mV at most after 1.5 us at no load and
    1.4 us at 200 uA.
+
+Stopped pump's stage nodes at trim entry
+----------------------------------------
+
+Symptom
+   ``stress`` at fast_hot (extracted core with ``pump_wells``, before the CI
+   of the re-enable bench): the DC point of trim entry with 10.0 V forced
+   puts 5.80 V on the stage-2 MIM xpump.x3, against 5.0 V. In that
+   operating point VIN stands at 3.41 V, above the 2.1 V that the LDO sets.
+
+Cause
+   With PH1 high and PH2 low each stage latches with A at its output and B
+   at its input, so the stage nodes form three groups (N1 with A1 and B2, N2
+   with A2 and B3, N3 with A3 and B4) that no switch ties to anything. The
+   operating point finds the other solution, in which A and B of every
+   stage stand at the same level between their neighbours and both of a
+   stage's switches conduct a little, so the forced output drives current
+   back into VIN. A transient of 1 s from the latched state at fast_hot
+   (the same deck with the latched levels as initial conditions, run by
+   hand) keeps the latch, but the three groups leak downwards: N3 falls
+   from 8.4 to 6.39 V, and the top stage's MIM, VOUT less N3, goes from
+   1.6 to 3.6 V and is still rising. That run left VREF_LDO to its
+   operating point rather than at the level held from regulation, and VIN
+   fell to 0.04 V in it, so its rates are an indication only. Neither state is defined by the
+   circuit, so the tester's hold time decides the stress.
+
+Fix
+   None yet. ``device_ratings`` already has four recorded attempts (see
+   "Pump wells forward-biased during start-up"), so it stays in
+   ``signoff/pending`` until the whole specification is built. What is left
+   to try is to define the groups in TEST: the clock left running in TEST,
+   so that the pump itself holds every node near a multiple of VOUT / 5
+   whichever way the forced output differs from its own, or a TEST-switched
+   ladder from VOUT onto the three groups. The first changes the
+   architecture (TEST stops the clocks today) and needs its review.

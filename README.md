@@ -205,10 +205,11 @@ The benches are plain ngspice decks in `benches/`, around the whole supply
 except `bias_start` (the bias with its loads), `pump_alone` (the pump and its
 clock generator from a fixed VIN) and the trim DC bench. `startup`,
 `startup_no_load`, `power_down` and the enable deck of `stress` start from
-enable. `steady`, `load_step`, `outer_step`, `no_load`, `trimmed` and the
-trim decks of `stress` start near their regulating state, which
-`benches/regulating.spice` computes at the run's own corner, code and load
-from the pump equation. Each of them prints how far its output still drifts
+enable. `steady`, `load_step`, `outer_step`, `no_load`, `reenable`,
+`trimmed` and the trim decks of `stress` start near their regulating state,
+which `benches/regulating.spice` computes at the run's own corner, code and
+load from the pump equation. `reenable` lowers EN for 3 us from that state
+and raises it again. Each of them prints how far its output still drifts
 over its last clock periods, and rows of the project's own bound that
 figure, so a run that has not settled fails. `no_load`, `ldo_loop`,
 `limit_loop`, `clamp_loop`, `stress` and `trimmed` are scripts that fill
