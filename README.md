@@ -208,8 +208,9 @@ clock generator from a fixed VIN) and the trim DC bench. `startup`,
 enable. `steady`, `load_step`, `outer_step`, `no_load`, `reenable`,
 `trimmed` and the trim decks of `stress` start near their regulating state,
 which `benches/regulating.spice` computes at the run's own corner, code and
-load from the pump equation. `reenable` lowers EN for 3 us from that state
-and raises it again. Each of them prints how far its output still drifts
+load from the pump equation. `reenable` lowers EN 0.2 us after that state
+for 3 us and raises it again, so it needs no settled start. Each of the
+others prints how far its output still drifts
 over its last clock periods, and rows of the project's own bound that
 figure, so a run that has not settled fails. `no_load`, `ldo_loop`,
 `limit_loop`, `clamp_loop`, `stress` and `trimmed` are scripts that fill
