@@ -174,25 +174,44 @@ committed here, with the extracted pump core.
      - Start-up overshoot at light load: the no-load enable peaked near
        10.6 V at typical, and the 200 uA start-up at slow_cold reached
        10.42 V. VREF_LDO wound up to its clamp while the pump lagged the
-       soft-start ramp.
+       soft-start ramp. A re-enable with the output still charged was not
+       run at all.
      - serious
      - A minimum NMOS beside every PMOS tap gate of the divider, so VFB
        follows VOUT from zero; a soft-start step of 1/300 of VDD per clock
        period; the VREF_LDO clamp stacked under SS. In the CI run of the
-       README the no-load peaks are 9.994 to 10.017 V and the 200 uA
-       start-up peaks 9.995 to 10.062 V over the three corners.
-     - ``startup_no_load.peak_v`` (row ``startup_peak_no_load`` of the project's
-       own, at most 10.5 V) and ``startup.peak_v`` at every corner, and at
-       four crossings (``doc/crossings.rst``)
+       README the no-load peaks are 9.994 to 10.017 V, the 200 uA start-up
+       peaks 9.995 to 10.062 V, and the no-load start-up settles in 3.40 to
+       3.85 us. ``reenable`` lowers EN for 3 us from regulation and raises
+       it again: peaks 9.991 to 10.045 V and back within 2 % in 3.33 to
+       4.63 us over both loads and the three corners. At no load the output
+       first falls to 6.1 to 7.0 V, because the soft start restarts from
+       zero and the switches conduct both ways; that costs time but stays
+       inside the 6 us.
+     - ``startup_no_load.peak_v`` and ``startup_no_load.settle_us`` (rows
+       ``startup_peak_no_load`` and ``startup_time_no_load`` of the
+       project's own), ``reenable.peak_v`` and ``reenable.settle_us`` at 0
+       and 200 uA (rows ``reenable_peak`` and ``reenable_time``), all at
+       every corner, and ``startup.peak_v`` at every corner and at four
+       crossings (``doc/crossings.rst``)
    * - V2
      - Device ratings: a switch drain forward-biases its p-well by about
        1.1 V at start-up, and the DC point of trim entry put 5.26 to 5.78 V
        on a stage-2 MIM.
      - serious
-     - Not closed. Four attempts are recorded in ``doc/failures.rst``. The
-       well junctions now conduct in simulation (``pump_wells``), and the
-       start-up forward bias stays near 1.09 V, and the trim-entry point
-       still puts 5.80 V on a pump MIM at fast_hot.
+     - Not closed. Four attempts on the start-up forward bias are recorded
+       in ``doc/failures.rst``, so the row stays pending until the whole
+       specification is built. In the CI run of the README the least
+       margins are -0.716, -0.780 and -0.800 V (typical, slow_cold,
+       fast_hot): the start-up forward bias reaches 1.08 V at slow_cold,
+       the trim-entry DC point puts 5.27 and 5.80 V on the stage-2 MIM at
+       typical and fast_hot, and the clock driver's xclock.xm1 drain is
+       forward-biased by up to 0.80 V at trim entry and exit. Nothing in
+       TEST defines the stopped pump's three node groups; the operating
+       point finds a state in which both switches of each stage conduct a
+       little and the forced output lifts VIN to 3.41 V at fast_hot, so the
+       fix of R6 holds only while the latch holds. Defining the groups in
+       TEST is the next change to try.
      - ``stress.margin_v``, pending ``device_ratings``
    * - V3
      - The VIN window: regulation at 200 uA needs VIN within about 70 mV of
@@ -243,7 +262,8 @@ committed here, with the extracted pump core.
        which rows of the project's own bound. Each trimmed sample takes its
        code from ``benches/trim_dc.sp``, a DC bench of the four code-setting
        blocks with the tester's force servoed to the comparator's threshold.
-       The whole run took 104.3 CPU minutes (CI run of the README).
+       The whole run took 104.3 CPU minutes in the CI of 7510403, and
+       120.1 with the re-enable bench added (CI run of the README).
      - the CPU table of the README, the rows ending in ``_settled`` and
        ``trim_spare_codes``
    * - V7

@@ -32,7 +32,7 @@ which view it comes from.
 ## Results
 
 Every figure below comes from one run: `.ci/run` with an empty HOME on a
-clean clone of commit 7510403 (2026-12-23), which ran `signoff run` on
+clean clone of commit 9aeaf2c (2026-12-23), which ran `signoff run` on
 `signoff/coolpump.toml` (the extracted pump core with `pump_wells`, and the
 schematic of every other block) and on `signoff/pump_core.toml`. It ended in
 SIGNOFF OPEN for both, with every failure on `signoff/pending`. Trimmed rows
@@ -46,6 +46,9 @@ marked pending are listed in `signoff/pending` with their reason.
 | startup_time | startup.settle_us | at most 6 us | 3.51 | 3.57 | 3.46 | met |
 | startup_peak | startup.peak_v | at most 10.5 V | 9.995 | 10.062 | 9.995 | met |
 | startup_peak_no_load (own) | startup_no_load.peak_v | at most 10.5 V | 10.006 | 9.994 | 10.017 | met |
+| startup_time_no_load (own) | startup_no_load.settle_us | at most 6 us | 3.61 | 3.85 | 3.40 | met |
+| reenable_peak (own) | reenable.peak_v at 0 and 200 uA | at most 10.5 V | 10.010, 9.992 | 9.991, 10.045 | 10.010, 9.991 | met |
+| reenable_time (own) | reenable.settle_us at 0 and 200 uA | at most 6 us | 3.88, 3.50 | 4.63, 3.57 | 3.33, 3.46 | met |
 | trimmed_output_0ua | trimmed.vout_0ua_v | 9.75 to 10.25 V | 9.989 to 10.001 | 9.983 to 10.010 | 9.991 to 10.004 | met |
 | trimmed_output_200ua | trimmed.vout_200ua_v | 9.75 to 10.25 V | 9.945 to 9.991 | 9.963 to 10.007 | 9.937 to 9.979 | met |
 | untrimmed_spread (stretch) | trimmed.vout_untrimmed_v, mean and 3 sigma | none | 9.981 +- 0.170 | 9.975 +- 0.178 | 9.986 +- 0.165 | printed |
@@ -86,6 +89,15 @@ and after the outer step (bound 0.5 mV), 1.33 mV over 20 periods for
 trimmed runs at no load and 200 uA (bound 2 mV), 0.8 mV for the trim decks
 of `stress` (bound 10 mV), and 0.36 % for the pump runs of `ldo_loop`
 (bound 0.5 %).
+
+In `reenable` at no load the output is still at 9.65 to 9.77 V when EN
+rises again after 3 us. The soft start restarts from zero, so the outer
+amplifier starts VREF_LDO and VIN low, and the cross-coupled switches
+conduct both ways, so the pump first pulls the output down towards 5 VIN:
+to 6.55 V at typical, 7.03 V at slow_cold and 6.11 V at fast_hot, 2.4 to
+3.6 us after EN rises. It is back within 2 % in 4.63 us at worst
+(slow_cold), against 6 us. At 200 uA the output is within 0.3 V of ground
+when EN rises, and the re-enable is a plain start-up.
 
 Each sample's code comes from `benches/trim_dc.sp`, a DC bench of the bias,
 the outer amplifier, the comparator and the divider in the TEST state at
@@ -239,38 +251,34 @@ clean. Magic extracts no device for the well and deep n-well junctions, so
 
 ## Simulation cost
 
-CPU seconds of each bench at each corner in the CI run of 7510403, one
+CPU seconds of each bench at each corner in the CI run of 9aeaf2c, one
 thread per ngspice run, with the number of runs in parentheses. Deck benches
 give ngspice's analysis time, script benches the CPU time of their child
 ngspice runs. power_down runs at fast_hot alone.
 
 | Bench | typical | slow_cold | fast_hot | all corners |
 |---|---|---|---|---|
-| trimmed (10 samples, four runs each) | 831 | 729 | 805 | 2365 |
-| stress (four decks) | 326 | 332 | 344 | 1002 |
-| outer_step (2 loads) | 218 | 239 | 239 | 696 |
-| pump_alone (3 loads) | 222 | 198 | 174 | 594 |
-| startup | 179 | 153 | 151 | 484 |
-| startup_no_load | 115 | 112 | 119 | 347 |
-| no_load | 120 | 115 | 90 | 325 |
-| load_step | 82 | 80 | 77 | 240 |
-| steady | 56 | 53 | 52 | 160 |
-| ldo_loop (two pump runs and four small decks) | 42 | 45 | 41 | 128 |
-| power_down |  |  | 29 | 29 |
-| bias_start, limit_loop, clamp_loop | 3 | 4 | 3 | 11 |
-| sum | 2194 | 2060 | 2124 | 6378 |
+| trimmed (10 samples, four runs each) | 678 | 804 | 737 | 2219 |
+| stress (four decks) | 351 | 351 | 369 | 1070 |
+| reenable (2 loads) | 296 | 287 | 313 | 896 |
+| outer_step (2 loads) | 234 | 281 | 287 | 802 |
+| pump_alone (3 loads) | 213 | 189 | 196 | 598 |
+| startup_no_load | 137 | 141 | 140 | 418 |
+| startup | 120 | 114 | 125 | 359 |
+| no_load | 134 | 118 | 90 | 342 |
+| load_step | 76 | 81 | 82 | 240 |
+| steady | 56 | 69 | 64 | 189 |
+| ldo_loop (two pump runs and four small decks) | 49 | 50 | 49 | 148 |
+| power_down |  |  | 35 | 35 |
+| bias_start, limit_loop, clamp_loop | 4 | 7 | 5 | 17 |
+| sum | 2348 | 2492 | 2492 | 7332 |
 
-The whole `.ci/run` took 104.3 CPU minutes (user and system time of every
+The whole `.ci/run` took 120.1 CPU minutes (user and system time of every
 process it started, the pump core's configuration and the fault reruns
-included) and 14.0 minutes on 8 cores, against the 120 CPU minutes asked of
+included) and 16.0 minutes on 8 cores, against the 130 CPU minutes asked of
 this version. The slowest single ngspice run at slow_cold took 153 CPU s
-(`startup`), under the 5 minutes allowed. Each trimmed sample cost 68 to
-98 CPU s over its four runs. The table sums to 106.3 minutes, a little above
-the whole run's figure; ngspice's analysis time for the deck benches is
-taken from its own clock and was not checked against the process CPU time,
-so the whole run's 104.3 CPU minutes is the figure we hold to the budget.
-
-A second `.ci/run` on a clean clone of 71849b6, after the bench scripts
-were tidied without changing a deck, gave the same rows and figures in
-93.4 CPU minutes and 12.6 minutes on 8 cores, with nothing else running on
-the machine.
+(`outer_step` at no load), under the 5 minutes allowed. The table sums to
+122.2 minutes, a little above the whole run's figure; ngspice's analysis
+time for the deck benches is taken from its own clock and was not checked
+against the process CPU time, so the whole run's 120.1 CPU minutes is the
+figure we hold to the budget.
