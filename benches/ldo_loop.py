@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -31,67 +30,24 @@ TRIM_VIN = 2.1
 
 # DECKS
 
-def filled(deck, values):
-    """Deck text with new values for some of its .param lines' parameters. Every
-    name must be set exactly once in the deck, and nothing else changes."""
-    lines = deck.splitlines()
-    for name, value in values.items():
-        pattern = re.compile(rf"(?<![\w.])({re.escape(name)}=)(\S+)", re.IGNORECASE)
-        found = [
-            (index, match)
-            for index, line in enumerate(lines)
-            if line.lower().startswith(".param")
-            for match in pattern.finditer(line)
-        ]
-        if len(found) != 1:
-            raise MeasureError(f"the deck's .param lines set {name} {len(found)} times, not once")
-        index, match = found[0]
-        text = value if isinstance(value, str) else f"{value:.9g}"
-        lines[index] = lines[index][:match.start(2)] + text + lines[index][match.end(2):]
-    return "\n".join(lines) + "\n"
-
-
 def deck(name, values=None):
     text = (BENCHES / f"ldo_loop_{name}.sp").read_text()
-    return filled(text, values or {})
-
-
-def link_includes(env, folder):
-    """The decks include header.spice and cells.spice from their run folder."""
-    for name, path in (("header.spice", env["SIGNOFF_HEADER"]), ("cells.spice", env["SIGNOFF_NETLIST"])):
-        target = folder / name
-        if not target.exists() or target.resolve() != Path(path).resolve():
-            target.write_text(f".include {Path(path).resolve()}\n")
-
-
-def renamed_outputs(folder, name, outputs, run):
-    """Run a deck that writes fixed file names, and keep them under the case's names."""
-    for written in outputs:
-        (folder / written).unlink(missing_ok=True)
-    cpu = run()
-    for written, kept in outputs.items():
-        if not (folder / written).exists():
-            raise MeasureError(f"{name}: {written} was not written")
-        (folder / written).replace(folder / kept)
-    return cpu
+    return spice_run.filled(text, values or {})
 
 
 def run_ac(folder, case, values):
-    outputs = {"loop_voltage.txt": f"loop_{case}_voltage.txt", "loop_current.txt": f"loop_{case}_current.txt",
-               "closed.txt": f"closed_{case}.txt"}
-    name = f"ac_{case}"
-    return renamed_outputs(
-        folder, name, outputs, lambda: spice_run.cpu_seconds(spice_run.run(deck("ac", values), name, folder))
-    )
+    """CPU time, frequency and loop gain at FB of one AC deck; its closed-loop
+    response is kept as closed_CASE.txt."""
+    log, frequency, gain = loop_gain.run_injection(
+        deck("ac", values), f"ac_{case}", folder, {"closed.txt": f"closed_{case}.txt"})
+    return spice_run.cpu_seconds(log), frequency, gain
 
 
 def run_pump(folder, load, values):
     """Averages of a pump run over its last ten clock periods, and the CPU time."""
     name = f"pump_{load}"
-    cpu = renamed_outputs(
-        folder, name, {"pump.txt": f"{name}.txt"},
-        lambda: spice_run.cpu_seconds(spice_run.run(deck("pump", values), name, folder)),
-    )
+    log = spice_run.run_keeping(deck("pump", values), name, folder, {"pump.txt": f"{name}.txt"})
+    cpu = spice_run.cpu_seconds(log)
     data = measure.read_wrdata(folder / f"{name}.txt", ["i(vin)", "i(vmeter)", "v(vout)"])
     time = data["time"]
     supply, change = settling.level_and_drift(time, -data["i(vin)"], time[-1])
@@ -110,7 +66,7 @@ def run_pump(folder, load, values):
 def main():
     env = spice_run.environment()
     folder = Path(env["SIGNOFF_DIR"])
-    link_includes(env, folder)
+    spice_run.link_includes(env, folder)
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
     (folder / "ldo_fb.spice").write_text(loop_gain.break_gates(cells, "ldo", "fb", "ldo_fb"))
     cpu = 0.0
@@ -155,10 +111,9 @@ def main():
             "c_series": ratio * output_capacitance,
             "i_transfer": transfer,
         }
-        cpu += run_ac(folder, load, values)
+        seconds, frequency, gain = run_ac(folder, load, values)
+        cpu += seconds
         print(f"supply_{load}_ma = {supply * 1e3:.4g}")
-
-        frequency, gain = loop_gain.read_loop_gain(folder, f"loop_{load}")
         direct = loop_gain.print_margins(load, frequency, gain)
 
         # closed-loop cross-check, valid only while reference and feedback share one response
@@ -174,8 +129,8 @@ def main():
 
     # LOOP GAIN IN TRIM MODE
     stopped = {"g_switched": 0, "c_series": 0, "i_transfer": 0}
-    cpu += run_ac(folder, "trim", {"vin_level": TRIM_VIN, "testing": 1, **stopped})
-    frequency, gain = loop_gain.read_loop_gain(folder, "loop_trim")
+    seconds, frequency, gain = run_ac(folder, "trim", {"vin_level": TRIM_VIN, "testing": 1, **stopped})
+    cpu += seconds
     loop_gain.print_margins("trim", frequency, gain)
     print(f"cpu_s = {cpu:.4g}")
 

@@ -18,13 +18,8 @@ xbias vdd 0 env envb ib_ldo ib_ota bias
 rota ib_ota vdd 1meg
 vref vref 0 1.2
 vref_ldo vref_ldo 0 dc {vin_level / 2} ac 0
-xldo vdd 0 ib_ldo env envb testv vref vref_ldo vin fb fb_load ldo_fb
-
-* BREAK AT FB
-* vinj drives the gate side from the divider side, iinj feeds the divider side.
-* Both are zero at DC, so the operating point is the closed loop's.
-vinj fb_load fb dc 0 ac 1
-iinj 0 fb dc 0 ac 0
+* broken at FB, the divider side driving the gates
+xldo vdd 0 ib_ldo env envb testv vref vref_ldo vin break_driver break_load ldo_fb
 
 * PUMP AT VIN
 * The output behind a 1:25 transformer (Rout/25 in series with 25 Cout), the
@@ -35,27 +30,10 @@ rseries vin series {r_series}
 cseries series 0 {c_series}
 itransfer vin 0 {i_transfer}
 
+.include benches/loop_injection.spice
+
+* CLOSED LOOP FROM VREF_LDO
 .control
-set wr_singlescale
-set wr_vecnames
-
-* voltage injection
-ac dec 40 1k 1g
-let driver_real = real(v(fb))
-let driver_imag = imag(v(fb))
-let load_real = real(v(fb_load))
-let load_imag = imag(v(fb_load))
-wrdata loop_voltage.txt driver_real driver_imag load_real load_imag
-
-* current injection
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 40 1k 1g
-let current_real = real(i(vinj))
-let current_imag = imag(i(vinj))
-wrdata loop_current.txt current_real current_imag
-
-* closed loop from VREF_LDO
 alter iinj acmag=0
 alter vref_ldo acmag=1
 ac dec 40 1k 1g

@@ -1,5 +1,8 @@
+from pathlib import Path
+
 import numpy as np
 
+import spice_run
 from measure import MeasureError, read_wrdata
 
 # READING THE NETLIST
@@ -85,27 +88,6 @@ def break_gates(text, subcircuit, node, name):
 
 # INJECTION AND LOOP GAIN
 
-# Two runs at one break: a series voltage from the driving side to the gates,
-# then a current into the driving side. Both sources are zero at DC.
-INJECTION = """vinj {load} {driver} dc 0 ac 1
-iinj 0 {driver} dc 0 ac 0
-"""
-
-INJECTION_RUNS = """ac {sweep}
-let driver_real = real(v({driver}))
-let driver_imag = imag(v({driver}))
-let load_real = real(v({load}))
-let load_imag = imag(v({load}))
-wrdata {prefix}_voltage.txt driver_real driver_imag load_real load_imag
-alter vinj acmag=0
-alter iinj acmag=1
-ac {sweep}
-let current_real = real(i(vinj))
-let current_imag = imag(i(vinj))
-wrdata {prefix}_current.txt current_real current_imag
-"""
-
-
 def loop_gain(driver, load, through):
     """Loop gain T at the break from the two runs (Middlebrook's general feedback
     theorem, in Tian's form). driver and load are the voltages either side of the
@@ -188,7 +170,8 @@ def worst_gain_margin(frequency, gain):
 
 
 def read_loop_gain(folder, prefix):
-    """Frequency and loop gain from the files written by INJECTION_RUNS."""
+    """Frequency and loop gain from the two files of benches/loop_injection.spice,
+    kept as PREFIX_voltage.txt and PREFIX_current.txt."""
     voltage = read_wrdata(folder / f"{prefix}_voltage.txt", ["driver_real", "driver_imag", "load_real", "load_imag"])
     current = read_wrdata(folder / f"{prefix}_current.txt", ["current_real", "current_imag"])
     if len(voltage["time"]) != len(current["time"]) or not np.allclose(voltage["time"], current["time"]):
@@ -199,6 +182,17 @@ def read_loop_gain(folder, prefix):
         current["current_real"] + 1j * current["current_imag"],
     )
     return voltage["time"], gain
+
+
+def run_injection(deck, name, folder, also=None):
+    """Run a deck that includes benches/loop_injection.spice; return its log and
+    the frequency and loop gain at its break. Its injection files are kept as
+    loop_NAME_voltage.txt and loop_NAME_current.txt, other files as also maps
+    them."""
+    outputs = {"loop_voltage.txt": f"loop_{name}_voltage.txt", "loop_current.txt": f"loop_{name}_current.txt"}
+    log = spice_run.run_keeping(deck, name, folder, {**outputs, **(also or {})})
+    frequency, gain = read_loop_gain(Path(folder), f"loop_{name}")
+    return log, frequency, gain
 
 
 def print_margins(case, frequency, gain):

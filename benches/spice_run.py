@@ -1,6 +1,6 @@
 import os
-import sys
 import re
+import sys
 import subprocess
 import threading
 from pathlib import Path
@@ -100,3 +100,46 @@ def deck_from(path, header, netlist, **params):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     return "\n".join(lines) + "\n" + body
+
+
+def filled(deck, values):
+    """Deck text with new values for some of its .param lines' parameters. Every
+    name must be set exactly once in the deck, and nothing else changes."""
+    lines = deck.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"(?<![\w.])({re.escape(name)}=)(\S+)", re.IGNORECASE)
+        found = [
+            (index, match)
+            for index, line in enumerate(lines)
+            if line.lower().startswith(".param")
+            for match in pattern.finditer(line)
+        ]
+        if len(found) != 1:
+            raise MeasureError(f"the deck's .param lines set {name} {len(found)} times, not once")
+        index, match = found[0]
+        text = value if isinstance(value, str) else f"{value:.9g}"
+        lines[index] = lines[index][:match.start(2)] + text + lines[index][match.end(2):]
+    return "\n".join(lines) + "\n"
+
+
+def link_includes(env, folder):
+    """Decks filled by filled() include header.spice and cells.spice from their
+    run folder."""
+    for name, path in (("header.spice", env["SIGNOFF_HEADER"]), ("cells.spice", env["SIGNOFF_NETLIST"])):
+        target = Path(folder) / name
+        if not target.exists() or target.resolve() != Path(path).resolve():
+            target.write_text(f".include {Path(path).resolve()}\n")
+
+
+def run_keeping(deck, name, folder, outputs):
+    """Run a deck that writes fixed file names, keep them under the names that
+    outputs maps them to, and return the log."""
+    folder = Path(folder)
+    for written in outputs:
+        (folder / written).unlink(missing_ok=True)
+    log = run(deck, name, folder)
+    for written, kept in outputs.items():
+        if not (folder / written).exists():
+            raise MeasureError(f"{name}: {written} was not written")
+        (folder / written).replace(folder / kept)
+    return log

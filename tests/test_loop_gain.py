@@ -7,7 +7,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import clamp_loop  # noqa: E402
 import ldo_loop  # noqa: E402
+import limit_loop  # noqa: E402
 import loop_gain  # noqa: E402
 import spice_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -81,55 +83,51 @@ def run_ngspice(folder, lines):
     subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, check=True, capture_output=True)
 
 
-def test_injection_runs_in_ngspice_give_the_known_loop_gain(tmp_path):
+def test_injection_include_in_ngspice_gives_the_known_loop_gain(tmp_path):
     run_ngspice(tmp_path, [
         "injection check",
-        "g1 x 0 y 0 10m",
-        "r1 x 0 1k",
-        "c1 x 0 1n",
-        "rl y 0 10k",
-        "cl y 0 10p",
-        loop_gain.INJECTION.format(driver="x", load="y"),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        loop_gain.INJECTION_RUNS.format(sweep="dec 5 1k 100meg", driver="x", load="y", prefix="check"),
-        ".endc",
+        "g1 break_driver 0 break_load 0 10m",
+        "r1 break_driver 0 1k",
+        "c1 break_driver 0 1n",
+        "rl break_load 0 10k",
+        "cl break_load 0 10p",
+        ".include benches/loop_injection.spice",
         ".end",
     ])
-    frequency, result = loop_gain.read_loop_gain(tmp_path, "check")
+    frequency, result = loop_gain.read_loop_gain(tmp_path, "loop")
     omega = 2j * np.pi * frequency
     expected = 10e-3 / (1e-3 + omega * 1e-9 + 1e-4 + omega * 10e-12)
-    assert len(frequency) == 26
+    assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e9)
+    assert len(frequency) == 241
     assert np.allclose(result, expected, rtol=1e-4)
 
 
 def test_ldo_loop_ac_deck_breaks_a_bilateral_loop_at_fb(tmp_path):
-    # the deck's own injection and control lines around a loop whose gate side
+    # the deck's own include and closed-loop run around a loop whose gate side
     # also feeds back into the divider side and is bridged by a capacitor
     text = (Path(ldo_loop.__file__).parent / "ldo_loop_ac.sp").read_text().splitlines()
-    sources = [line for line in text if line.split()[:1] in (["vinj"], ["iinj"])]
+    include = [line for line in text if line.startswith(".include benches/")]
     control = text[text.index(".control"):text.index(".endc") + 1]
     run_ngspice(tmp_path, [
         "ldo_loop_ac check",
-        "g1 fb 0 fb_load 0 10m",
-        "g2 fb_load 0 fb 0 1m",
-        "r1 fb 0 1k",
-        "c1 fb 0 1n",
-        "rl fb_load 0 10k",
-        "cl fb_load 0 10p",
-        "cc fb fb_load 2p",
+        "g1 break_driver 0 break_load 0 10m",
+        "g2 break_load 0 break_driver 0 1m",
+        "r1 break_driver 0 1k",
+        "c1 break_driver 0 1n",
+        "rl break_load 0 10k",
+        "cl break_load 0 10p",
+        "cc break_driver break_load 2p",
         "vref_ldo vref_ldo 0 dc 0 ac 0",
         "rref vref_ldo vin 1k",
         "rvin vin 0 1k",
-        *sources,
+        *include,
         *control,
         ".end",
     ])
     frequency, result = loop_gain.read_loop_gain(tmp_path, "loop")
     omega = 2j * np.pi * frequency
     expected = (10e-3 - 1e-3) / (1e-3 + omega * 1e-9 + 1e-4 + omega * 10e-12 + 2 * 1e-3)
-    assert len(sources) == 2
+    assert include == [".include benches/loop_injection.spice"]
     assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e9)
     assert np.allclose(result, expected, rtol=1e-4)
     closed = loop_gain.read_wrdata(tmp_path / "closed.txt", ["real_part", "imag_part"])
@@ -230,16 +228,16 @@ r1 a 0 {iload}
 
 
 def test_filled_sets_only_the_named_values():
-    text = ldo_loop.filled(DECK, {"iload": 200e-6, "vin_level": 2.3})
+    text = spice_run.filled(DECK, {"iload": 200e-6, "vin_level": 2.3})
     assert text.splitlines()[1] == ".param vin_level=2.3 iload=0.0002"
     assert text.splitlines()[2:] == DECK.splitlines()[2:]
 
 
 def test_filled_refuses_a_missing_or_repeated_name():
     with pytest.raises(MeasureError, match="0 times"):
-        ldo_loop.filled(DECK, {"vout": 10})
+        spice_run.filled(DECK, {"vout": 10})
     with pytest.raises(MeasureError, match="2 times"):
-        ldo_loop.filled(DECK + ".param iload=1\n", {"iload": 0})
+        spice_run.filled(DECK + ".param iload=1\n", {"iload": 0})
 
 
 @pytest.mark.parametrize("name, names", [
@@ -251,6 +249,17 @@ def test_decks_hold_a_title_and_the_parameters_set(name, names):
     text = ldo_loop.deck(name, {key: 1 for key in names})
     assert text.splitlines()[0].startswith("ldo_loop ")
     assert ".include header.spice" in text and ".include cells.spice" in text
+
+
+@pytest.mark.parametrize("script", [clamp_loop, limit_loop])
+def test_break_decks_take_every_case_and_include_the_injection(script):
+    deck = script.DECK.read_text()
+    for values in script.CASES.values():
+        text = spice_run.filled(deck, values)
+        assert text.splitlines()[0].startswith(script.DECK.stem + " ")
+        assert ".include header.spice" in text and ".include cells.spice" in text
+    assert ".include benches/loop_injection.spice" in deck
+    assert "break_driver break_load" in deck
 
 
 # BREAKING A SUBCIRCUIT
