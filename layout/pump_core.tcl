@@ -41,32 +41,17 @@ proc cut {layer x1 y1 x2 y2} {
     lappend ::contacts [list $layer $x1 $y1 $x2 $y2]
 }
 
-proc mcon {x y} {
-    square locali $x $y 0.27
-    square metal1 $x $y 0.29
-    cut mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+# a cut with its landing squares on the metals either side
+proc contact {cut lower lower_size upper upper_size half x y} {
+    square $lower $x $y $lower_size
+    square $upper $x $y $upper_size
+    cut $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
-proc via1 {x y} {
-    square metal1 $x $y 0.32
-    square metal2 $x $y 0.32
-    cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    square metal2 $x $y 0.38
-    square metal3 $x $y 0.36
-    cut via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc via3 {x y} {
-    square metal3 $x $y 0.40
-    square metal4 $x $y 0.36
-    cut via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc via4 {x y} {
-    square metal4 $x $y 1.18
-    square metal5 $x $y 1.6
-    cut via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-}
+proc mcon {x y} { contact mcon locali 0.27 metal1 0.29 0.085 $x $y }
+proc via1 {x y} { contact via1 metal1 0.32 metal2 0.32 0.13 $x $y }
+proc via2 {x y} { contact via2 metal2 0.38 metal3 0.36 0.14 $x $y }
+proc via3 {x y} { contact via3 metal3 0.40 metal4 0.36 0.16 $x $y }
+proc via4 {x y} { contact via4 metal4 1.18 metal5 1.6 0.59 $x $y }
 
 # contact field, cut into an array when the GDS is written
 proc via_field {layer x1 y1 x2 y2} {
