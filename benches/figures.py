@@ -38,7 +38,7 @@ def final_level(time, vout):
 # BENCHES
 
 def startup(args):
-    data = measure.read_wrdata(run_folder() / "startup.txt", ["v(vout)"])
+    data = measure.read_wrdata(run_folder() / args.data, ["v(vout)"])
     time, vout = data["time"], data["v(vout)"]
     final = final_level(time, vout)
     ends, average = measure.clock_average(time, vout)
@@ -184,7 +184,9 @@ def pump_alone(args):
 def main():
     parser = argparse.ArgumentParser()
     sub = parser.add_subparsers(dest="bench", required=True)
-    sub.add_parser("startup").add_argument("--enable", type=float, required=True)
+    command = sub.add_parser("startup")
+    command.add_argument("--enable", type=float, required=True)
+    command.add_argument("--data", default="startup.txt")
     sub.add_parser("load_step").add_argument("--step", type=float, required=True)
     for name in ("steady", "power_down"):
         command = sub.add_parser(name)

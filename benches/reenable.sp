@@ -13,11 +13,11 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.5)
 
 .tran 1n 9.7u 0 5n
 .control
-save v(vout) v(xdut.vin) v(xdut.vref_ldo) v(xdut.ss)
+save v(vout)
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vout) v(xdut.vin) v(xdut.vref_ldo) v(xdut.ss)
+wrdata reenable.txt v(vout)
 .endc
 .end
