@@ -263,7 +263,9 @@ committed here, with the extracted pump core.
        code from ``benches/trim_dc.sp``, a DC bench of the four code-setting
        blocks with the tester's force servoed to the comparator's threshold.
        The whole run took 104.3 CPU minutes in the CI of 7510403, and
-       120.1 with the re-enable bench added (CI run of the README).
+       120.1 with the re-enable bench added (CI run of the README). A
+       second run of the same simulations (CI of b96b3c3) took 133.2, so the
+       130 minutes are not held with margin.
      - the CPU table of the README, the rows ending in ``_settled`` and
        ``trim_spare_codes``
    * - V7
