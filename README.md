@@ -286,7 +286,8 @@ figure we hold to the budget.
 A second `.ci/run` on a clean clone of b96b3c3, after the loop-break benches
 became plain decks and the layout script and the re-enable bench were tidied,
 gave the same rows and figures but took 133.2 CPU minutes and 18.0 minutes
-on 8 cores, with nothing else running on the machine. Every bench took 5 to
-30 % more CPU than in the run above for the same simulations, so the CPU
-figure of a whole run on this machine varies by about 10 % between runs, and
+on 8 cores, with nothing else running on the machine. For the same
+simulations the benches took from 8 % less CPU (`steady`) to 29 % more
+(`startup`) than in the run above, 11 % more in all. The CPU figure of a
+whole run on this machine therefore varies by about 10 % between runs, and
 the second run is over the 130 minutes.
