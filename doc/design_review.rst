@@ -461,3 +461,39 @@ made by the reviewer.
      - They match: the extracted pumping capacitors agree within 0.01 fF
        and the strays within 1 fF.
      - ``signoff extract``
+
+Repairs after the review of the drawn core
+------------------------------------------
+
+The drawn core and the benches were read again after the CI of 534bf55, and
+five faults were found (D1 to D5). Each repair below names the run that
+covers it. The single-bench runs were made on this machine while other
+runs shared it, so their CPU figures are comparable only within a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Magic extracts each well and deep n-well junction as a linear
+       capacitor (DN1 to VSS 56.1 fF), and ``pump_wells`` added the kit's
+       junction capacitance on the same nets, about 0.47 pF in all at 0 V,
+       so the start-up well lag saw up to twice the capacitance.
+     - serious
+     - Each card of ``pump_wells`` carries the kit's capacitance less the
+       extracted figure at zero bias (0.50, 0.745 and 0.63 of it for
+       ps2dn, pw2dn and the n-well), so the pair sums to the kit's
+       junction at 0 V and errs high under reverse bias
+       (``doc/failures.rst``). ``stress`` at slow_cold before and after
+       the change: the start-up forward bias of xpump.x83 went from 1.080
+       to 1.073 V and the least margin from -0.780 to -0.773 V, so the
+       double count was not what drives the forward bias. The trim decks
+       did not change (0.697 and 0.766 V on xclock.xm1, 4.789 V on the
+       stage-2 MIM at the trim-entry point).
+     - ``stress`` at slow_cold (``signoff sim``, both versions on the same
+       machine), and every supply bench in CI

@@ -671,3 +671,36 @@ Fix
    whichever way the forced output differs from its own, or a TEST-switched
    ladder from VOUT onto the three groups. The first changes the
    architecture (TEST stops the clocks today) and needs its review.
+
+Well capacitance counted twice
+------------------------------
+
+Symptom
+   Magic's extraction of the drawn core holds every well and deep n-well
+   junction as a linear capacitor (DN1 to VSS 56.1 fF, PWA1 to DN1
+   15.8 fF, NWA1 to VSS 12.8 fF), and ``pump_wells`` added the kit's full
+   junction capacitance on the same pairs of nets, about 0.47 pF in all at
+   0 V. The well junctions were counted twice in every supply bench.
+
+Cause
+   ``pump_wells`` was built before the extraction was read for junctions.
+   Magic gives no junction device for these wells, but it does give their
+   capacitance, at one linear figure per unit area and perimeter.
+
+Fix
+   Each level-1 card in ``pump_wells`` now carries the kit's capacitance
+   less the extracted figure at zero bias: 0.50 of it for ps2dn, 0.745 for
+   pw2dn and 0.63 for the n-well, from the extracted and drawn figures of
+   DN1, PWA1 and NWA1 (the other wells agree within 3 %). The pair then
+   sums to the kit's junction at zero bias, where the start-up forward
+   bias arises, and lies above it under reverse bias (DN4 at 10 V: about
+   78 fF against the kit's 49 fF), which errs towards more switched
+   capacitance. The diodes keep their full saturation currents.
+
+   We first subtracted the extracted figures exactly, as negative linear
+   capacitors beside the diodes. ``stress`` at slow_cold ran its enable and
+   trim_high decks in 338 and 313 CPU s, and was stopped after 270 CPU s
+   of trim_low, which we took for a slowdown. The unchanged design later
+   took as long on the same loaded machine, so the slowdown was not real.
+   The scaled cards were kept all the same, because they keep every
+   element positive and err towards more capacitance.

@@ -72,21 +72,27 @@ dnwb4s VSS NWB4 pump_nw_side area=43.8e-6
 * Bottom and sidewall as two diodes: area in m2 on the one, perimeter in m
 * on the other. ngspice's own sidewall terms in a level-1 card stall the
 * supply run.
-.model pump_ps2dn d level=1 is=6.1049e-5 n=1.0791 cjo=\{sw_dnw_sub_cj\} m=0.49 vj=0.5348
+* Magic extracts each of these junctions as a linear capacitor on the same
+* pair of nets, so each card carries the kit's capacitance less that figure
+* at zero bias: 0.50 of it for ps2dn (56.1 of 113.8 fF on DN1), 0.745 for
+* pw2dn (15.8 of 62.1 fF on PWA1) and 0.63 for the n-well (12.8 of 34.7 fF
+* on NWA1). The pair then sums to the kit's junction at zero bias and lies
+* above it under reverse bias.
+.model pump_ps2dn d level=1 is=6.1049e-5 n=1.0791 cjo=\{0.50*sw_dnw_sub_cj\} m=0.49 vj=0.5348
 + eg=1.17 xti=1.0 tnom=30 bv=16.95 ibv=1.06e-3
-.model pump_ps2dn_side d level=1 is=8.1115e-10 n=1.0791 cjo=\{8.1664e-10*sw_func_dnw_sub_cj\} m=0.20024 vj=0.5348
+.model pump_ps2dn_side d level=1 is=8.1115e-10 n=1.0791 cjo=\{0.50*8.1664e-10*sw_func_dnw_sub_cj\} m=0.20024 vj=0.5348
 + eg=1.17 xti=1.0 tnom=30 bv=16.95 ibv=1.06e-3
-.model pump_pw2dn d level=1 is=1.4693e-5 n=1.0791 cjo=\{sw_pw_dnw_cj\} m=0.33982 vj=0.58758
+.model pump_pw2dn d level=1 is=1.4693e-5 n=1.0791 cjo=\{0.745*sw_pw_dnw_cj\} m=0.33982 vj=0.58758
 + eg=1.17 xti=3.0 tnom=30 bv=16.38 ibv=1.06e-3
-.model pump_pw2dn_side d level=1 is=7.41e-12 n=1.0791 cjo=\{3.743e-10*sw_func_pw_dnw_cj\} m=0.23357 vj=0.5348
+.model pump_pw2dn_side d level=1 is=7.41e-12 n=1.0791 cjo=\{0.745*3.743e-10*sw_func_pw_dnw_cj\} m=0.23357 vj=0.5348
 + eg=1.17 xti=3.0 tnom=30 bv=16.38 ibv=1.06e-3
-.model pump_nw d level=1 is=4.21e-6 n=1.0791 cjo=\{sw_nw_pw_cj\} m=0.4509 vj=0.5348
+.model pump_nw d level=1 is=4.21e-6 n=1.0791 cjo=\{0.63*sw_nw_pw_cj\} m=0.4509 vj=0.5348
 + eg=1.17 xti=5.2 tnom=30 bv=16.848 ibv=1.06e-3
-.model pump_nw_side d level=1 is=4.94e-12 n=1.0791 cjo=\{5.822e-10*sw_func_nw_pw_cj\} m=0.2433 vj=0.5348
+.model pump_nw_side d level=1 is=4.94e-12 n=1.0791 cjo=\{0.63*5.822e-10*sw_func_nw_pw_cj\} m=0.2433 vj=0.5348
 + eg=1.17 xti=5.2 tnom=30 bv=16.848 ibv=1.06e-3"}
 T {Well junctions of the drawn pump core, areas and perimeters as in layout/pump_core.tcl.
-Magic extracts only a linear area capacitance for these wells, so the junctions are
-simulated here, beside the core and outside LVS.
+Magic extracts only a linear capacitance for these wells, so the junctions are
+simulated here, beside the core and outside LVS, less that linear figure at zero bias.
 
 The cards are level-1 forms of the kit's ps2dn, pw2dn and pd2nw (the n-well diode) figures:
 saturation current, area and sidewall capacitance with their corner parameters, emission
