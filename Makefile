@@ -43,7 +43,7 @@ $(XSCHEM_HOME)/.xschem:
 # supply from enable at typical, its figures and doc/startup.png
 run: setup netlists layout
 	signoff sim signoff/coolpump.toml startup --corner typical
-	$(PYTHON) benches/plot_startup.py $(STARTUP_RUN)/startup.txt doc/startup.png
+	$(PYTHON) benches/plot_startup.py $(STARTUP_RUN)/startup.txt benches/startup.sp doc/startup.png
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

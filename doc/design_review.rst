@@ -113,12 +113,11 @@ short run could show them.
      - minor
      - One closed-loop run per trimmed sample through both loads, the
        untrimmed output from the DC data, the stress bench in separate
-       runs, the CPU of each bench recorded. Not enough yet: the CI of
-       7a60c63 took 40.4 minutes on 8 cores (311 CPU minutes), and outer_step,
-       stress and each trimmed sample exceed 5 CPU minutes at slow_cold,
-       because their closed-loop runs start from a full enable. Listed as
-       ``ci_time`` in ``signoff/pending``.
-     - the CPU table of the README, from that run
+       runs, the CPU of each bench recorded. That was not enough at first
+       (the CI of 7a60c63 took 311 CPU minutes), and the closed-loop runs
+       now start from a computed regulating state (V6). The CI time is met
+       and is no longer pending.
+     - the CPU table of the README, from the run it names
 
 Second reading
 --------------
@@ -192,8 +191,8 @@ committed here, with the extracted pump core.
        ``startup_peak_no_load`` and ``startup_time_no_load`` of the
        project's own), ``reenable.peak_v`` and ``reenable.settle_us`` at 0
        and 200 uA (rows ``reenable_peak`` and ``reenable_time``), all at
-       every corner, and ``startup.peak_v`` at every corner and at four
-       crossings (``doc/crossings.rst``)
+       every corner, and ``startup.peak_v`` at every corner; the crossings
+       have not been run on this design (``doc/crossings.rst``)
    * - V2
      - Device ratings: a switch drain forward-biases its p-well by about
        1.1 V at start-up, and the DC point of trim entry put 5.26 to 5.78 V
@@ -245,7 +244,8 @@ committed here, with the extracted pump core.
        mid-swing), and the bias and amplifier currents halved (LDO, amplifier
        and bias from 0.183 to 0.081 mA at fast_hot). fast_hot is 29.8 % and
        typical 33.8 % (CI run of the README); the 40 % stretch is missed.
-     - ``no_load`` breakdown, ``steady.eff_pct``, pending ``efficiency``
+     - ``no_load`` breakdown, ``steady.eff_pct`` (met at every corner; the
+       40 % stretch at typical is missed and printed)
    * - V6
      - CI time: 311 CPU minutes in the CI of 7a60c63, too much for CI to end
        within 120 minutes on a 2-core machine. Each trimmed sample (283 to
@@ -497,3 +497,24 @@ runs shared it, so their CPU figures are comparable only within a row.
        stage-2 MIM at the trim-entry point).
      - ``stress`` at slow_cold (``signoff sim``, both versions on the same
        machine), and every supply bench in CI
+   * - D5
+     - Documents that no longer held: ``doc/startup.png`` came from the
+       first cut, ``doc/crossings.rst`` cited a commit outside the history
+       and figures no longer printed, this table called ``ci_time`` and
+       efficiency pending, the ``device_ratings`` reason named the
+       trim-entry MIM as its mechanism with no attempt on it, ``ldo_loop``
+       printed ``pm_trim_deg`` with no row, and the README gave the
+       untrimmed spread under every corner though it is taken at 27 C and
+       3.3 V.
+     - minor
+     - ``make run`` redrew ``doc/startup.png`` at typical on this design,
+       with EN's time read from ``benches/startup.sp``. The crossings
+       figures were taken out and ``crossings`` went on ``signoff/pending``
+       as not run on this design. M4 and V5 say what is met. The
+       ``device_ratings`` reason names its three mechanisms and which have
+       attempts. The project row ``ldo_phase_margin_trim`` holds
+       ``pm_trim_deg`` to 45 deg (67.0 deg at fast_hot). The README gives
+       the untrimmed spread once, with its condition.
+     - ``make run`` (typical), ``signoff sim`` of ``ldo_loop`` at fast_hot,
+       ``tests/test_plot_startup.py``, and ``ldo_loop.pm_trim_deg`` at
+       every corner in CI

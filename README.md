@@ -51,7 +51,7 @@ marked pending are listed in `signoff/pending` with their reason.
 | reenable_time (own) | reenable.settle_us at 0 and 200 uA | at most 6 us | 3.88, 3.50 | 4.63, 3.57 | 3.33, 3.46 | met |
 | trimmed_output_0ua | trimmed.vout_0ua_v | 9.75 to 10.25 V | 9.989 to 10.001 | 9.983 to 10.010 | 9.991 to 10.004 | met |
 | trimmed_output_200ua | trimmed.vout_200ua_v | 9.75 to 10.25 V | 9.945 to 9.991 | 9.963 to 10.007 | 9.937 to 9.979 | met |
-| untrimmed_spread (stretch) | trimmed.vout_untrimmed_v, mean and 3 sigma | none | 9.981 +- 0.170 | 9.975 +- 0.178 | 9.986 +- 0.165 | printed |
+| untrimmed_spread (stretch) | trimmed.vout_untrimmed_v at 27 C and 3.3 V, mean and 3 sigma | none | below the table |  |  | printed |
 | trim_spare_codes (own) | trimmed.spare_codes | at least 2 | 9 to 15 | 8 to 15 | 9 to 15 | met |
 | load_step_droop | load_step.droop_mv | at most 600 mV | 310 | 293 | 330 | met |
 | load_step_settling | load_step.settle_pct | at most 2 % | 0.243 | 0.180 | 0.303 | met |
@@ -75,6 +75,12 @@ marked pending are listed in `signoff/pending` with their reason.
 | device_ratings | stress.margin_v | at least 0 V | -0.716 | -0.780 | -0.800 | pending |
 | pump_equation | pump_alone.error_pct at 0, 100 and 200 uA | at most 5 % | 4.16, 3.95, 3.94 | 3.48, 2.86, 2.37 | 4.90, 5.19, 5.85 | pending |
 | model_agreement, trim_on_transistors, logic rows | | | | | | not built, pending |
+
+The untrimmed output comes from the trim DC bench, which runs at 27 C and
+3.3 V, the condition of production trim, whatever the corner's temperature
+and supply; only the process follows the corner. Under that condition the
+output at code 16 before trim has a mean of 9.975 to 9.986 V and a 3 sigma
+of 0.165 to 0.178 V over the three processes, ten samples each.
 
 Signoff labels each row "on the schematic", because every block but the
 pump core is simulated from its schematic; the pump core is its extracted
