@@ -19,8 +19,11 @@ TARGET = 10.0
 NOMINAL_CODE = 16
 CODES = range(32)
 # load and length of each closed-loop run, and the trim bench's LDO point
-# at that load
-LOADS = {"0ua": (0.0, 1.5e-6), "200ua": (200e-6, 1.4e-6)}
+# at that load. The no-load run starts from code 16's regulating state with
+# the chosen code on TRIM, so its outer loop must move the output by the
+# code difference; it needs about 1.6 us more to settle.
+LOADS = {"0ua": (0.0, 3.1e-6), "200ua": (200e-6, 1.4e-6)}
+FROM_NOMINAL = {"0ua": True, "200ua": False}
 LDO_POINTS = {"0ua": "ldo_light", "200ua": "ldo_full"}
 REFERENCE = 1.2
 
@@ -147,7 +150,7 @@ def main():
     corner, corner_cpu = trim(env, folder / "corner", env["SIGNOFF_HEADER"])
     corner_ratios = divider_ratios(corner)
     corner_ratio = corner_ratios[code]
-    start = corner["balance"] * corner_ratios[NOMINAL_CODE] / corner_ratio
+    starts = {True: corner["balance"], False: corner["balance"] * corner_ratios[NOMINAL_CODE] / corner_ratio}
     cpu += corner_cpu
 
     # CLOSED LOOP AT EACH LOAD
@@ -156,8 +159,11 @@ def main():
     for load, (current, stop) in LOADS.items():
         shift = ldo_offset(corner, load, float(figures["ldo_slope"]))
         print(f"ldo_offset_{load}_mv = {1e3 * shift:.4g}")
+        start = starts[FROM_NOMINAL[load]]
         level, drift, ratio, loop_cpu = closed_loop(env, folder, code, start, load, current, stop, shift, figures)
         cpu += loop_cpu
+        if FROM_NOMINAL[load]:
+            print(f"moved_{load}_mv = {1e3 * (level - start):.4g}")
         if abs(ratio - corner_ratio) > RATIO_AGREEMENT * corner_ratio:
             raise MeasureError(
                 f"the closed loop's divider ratio {ratio:.7g} differs from the trim bench's "

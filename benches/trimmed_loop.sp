@@ -1,9 +1,10 @@
 * coolpump trimmed output, closed loop at one load
 
-* The whole supply starts near its regulating state, at the output that the
-* trim DC bench gives for the chosen code at the run's own corner. A script
-* sets code, vout_start, iload, stop, mim_scale and ldo_slope before this
-* text.
+* The whole supply starts near a regulating state at the run's own corner,
+* from the trim DC bench: at 200 uA the output of the chosen code, at no
+* load that of code 16, which the loop must then move to the chosen code's
+* output. A script sets code, vout_start, iload, stop, mim_scale, ldo_slope
+* and ldo_offset before this text.
 .param t_reference=1 reference_step=0 t_test=1 t_test_end=2 t_disable=1 t_enable=2
 .param iload_start={iload}
 .include benches/regulating.spice

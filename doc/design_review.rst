@@ -518,3 +518,20 @@ runs shared it, so their CPU figures are comparable only within a row.
      - ``make run`` (typical), ``signoff sim`` of ``ldo_loop`` at fast_hot,
        ``tests/test_plot_startup.py``, and ``ldo_loop.pm_trim_deg`` at
        every corner in CI
+   * - D4
+     - Each trimmed loop started at its own sample's balance with VREF_LDO
+       preset, so a dead outer amplifier would still have passed
+       ``trimmed_output``.
+     - serious
+     - Every sample's no-load run starts from code 16's regulating state at
+       the corner, with the sample's own code on TRIM, and runs 3.1 us
+       rather than 1.5 us, so its loop must move the output by the code
+       difference. ``trimmed`` prints that move as ``moved_0ua_mv``, and
+       its drift row stands as before. At slow_cold the ten samples moved
+       by -59.6 to +136.3 mV (codes 13 to 23) and ended at 9.984 to
+       10.011 V, drifting 0.007 to 0.046 mV against 2 mV. The no-load run
+       took 175 to 210 CPU s per sample on this machine, against 70 to
+       81 s for the 1.4 us run at 200 uA.
+     - ``signoff sim`` of ``trimmed`` at slow_cold (ten samples), and
+       ``trimmed.vout_0ua_v`` with ``trimmed.drift_0ua_mv`` at every corner
+       and sample in CI
