@@ -24,10 +24,17 @@ def run_folder():
     return Path(folder)
 
 
-def show(name, value):
+def show(figures, name, value):
+    value = float(value)
     if not np.isfinite(value):
         raise MeasureError(f"{name} is not a finite number")
+    figures[name] = value
     print(f"{name} = {value:.6g}")
+
+
+def show_drift(figures, name, drift):
+    settling.show_drift(name, drift)
+    figures[name] = 1e3 * drift
 
 
 def final_level(time, vout):
@@ -38,16 +45,19 @@ def final_level(time, vout):
 # BENCHES
 
 def startup(args):
+    figures = {}
     data = measure.read_wrdata(run_folder() / args.data, ["v(vout)"])
     time, vout = data["time"], data["v(vout)"]
     final = final_level(time, vout)
     ends, average = measure.clock_average(time, vout)
-    show("vout_v", final)
-    show("settle_us", 1e6 * measure.settle_time(ends, average, final, SETTLE_BAND, args.enable))
-    show("peak_v", float(vout[time >= args.enable].max()))
+    show(figures, "vout_v", final)
+    show(figures, "settle_us", 1e6 * measure.settle_time(ends, average, final, SETTLE_BAND, args.enable))
+    show(figures, "peak_v", vout[time >= args.enable].max())
+    return figures
 
 
 def load_step(args):
+    figures = {}
     data = measure.read_wrdata(run_folder() / "load_step.txt", ["v(vout)"])
     time, vout = data["time"], data["v(vout)"]
     start, stop = measure.whole_periods(args.step - FINAL_PERIODS * CLOCK_PERIOD, args.step)
@@ -55,38 +65,41 @@ def load_step(args):
 
     # the run starts near its settled state, not from enable
     _, drift = settling.level_and_drift(time, vout, args.step)
-    settling.show_drift("drift_before_step_mv", drift)
+    show_drift(figures, "drift_before_step_mv", drift)
     final = final_level(time, vout)
     depth, lowest = measure.droop(time, vout, args.step, before)
     ends, average = measure.clock_average(time, vout)
     height, count = measure.overshoot(ends, average, final, lowest)
-    show("droop_mv", 1e3 * depth)
-    show("settle_pct", 100 * abs(final - before) / before)
-    show("overshoot_mv", 1e3 * height)
-    show("overshoots", count)
+    show(figures, "droop_mv", 1e3 * depth)
+    show(figures, "settle_pct", 100 * abs(final - before) / before)
+    show(figures, "overshoot_mv", 1e3 * height)
+    show(figures, "overshoots", count)
+    return figures
 
 
 def steady(args):
+    figures = {}
     pump_nodes = [f"v(xdut.xpump.{side}{stage})" for stage in range(1, 5) for side in "ab"]
-    names = ["v(vout)", "i(vdd)", "i(vdd18)", "v(vdd)", "v(vdd18)", "v(xdut.vin)", "v(vref)",
-             "v(xdut.ph1)", "v(xdut.ph2)"] + pump_nodes
+    names = ["v(vout)", "i(vload_meter)", "i(vdd)", "i(vdd18)", "v(vdd)", "v(vdd18)",
+             "v(xdut.vin)", "v(vref)", "v(xdut.ph1)", "v(xdut.ph2)"] + pump_nodes
     data = measure.read_wrdata(run_folder() / "steady.txt", names)
     time, vout = data["time"], data["v(vout)"]
     start, stop = measure.whole_periods(args.start, time[-1])
 
     # the run starts near its settled state, not from enable
     _, drift = settling.level_and_drift(time, vout, start)
-    settling.show_drift("drift_before_window_mv", drift)
-    output = vout * args.load
+    show_drift(figures, "drift_before_window_mv", drift)
+    delivered = vout * data["i(vload_meter)"]
     drawn = -data["v(vdd)"] * data["i(vdd)"] - data["v(vdd18)"] * data["i(vdd18)"]
-    show("eff_pct", 100 * measure.efficiency(time, output, drawn, start, stop))
-    show("ripple_mv", 1e3 * measure.peak_to_peak(time, vout, start, stop))
+    show(figures, "iload_ua", 1e6 * measure.interval_mean(time, data["i(vload_meter)"], start, stop))
+    show(figures, "eff_pct", 100 * measure.efficiency(time, delivered, drawn, start, stop))
+    show(figures, "ripple_mv", 1e3 * measure.peak_to_peak(time, vout, start, stop))
 
     # VIN against the LDO's clamp at twice VREF
     vin = measure.interval_mean(time, data["v(xdut.vin)"], start, stop)
     clamp = 2 * measure.interval_mean(time, data["v(vref)"], start, stop)
-    show("vin_v", vin)
-    show("vin_clamp_margin_v", clamp - vin)
+    show(figures, "vin_v", vin)
+    show(figures, "vin_clamp_margin_v", clamp - vin)
 
     # Dickson stages hold their node against a phase, Cockcroft-Walton
     # stages against the same side one stage lower
@@ -98,8 +111,9 @@ def steady(args):
                   (node(side, 3), node(side, 2)), (node(side, 4), node(side, 3))]
         for top, bottom in plates:
             worst = max(worst, float(np.abs(top - bottom)[window].max()))
-    show("mim_max_v", worst)
-    show("mim_margin_v", MIM_RATING - worst)
+    show(figures, "mim_max_v", worst)
+    show(figures, "mim_margin_v", MIM_RATING - worst)
+    return figures
 
 
 def supply_current(args, file_name):
@@ -112,10 +126,13 @@ def supply_current(args, file_name):
 
 
 def power_down(args):
-    show("idd_ua", 1e6 * supply_current(args, "power_down.txt"))
+    figures = {}
+    show(figures, "idd_ua", 1e6 * supply_current(args, "power_down.txt"))
+    return figures
 
 
 def outer_step(args):
+    figures = {}
     data = measure.read_wrdata(run_folder() / "outer_step.txt", ["v(vout)"])
     time, vout = data["time"], data["v(vout)"]
     before, drift_before = settling.level_and_drift(time, vout, args.step)
@@ -124,24 +141,28 @@ def outer_step(args):
         raise MeasureError("the output did not follow the reference step up")
 
     # the run starts near its settled state, not from enable
-    settling.show_drift("drift_before_step_mv", drift_before)
-    settling.show_drift("drift_final_mv", drift_final)
+    show_drift(figures, "drift_before_step_mv", drift_before)
+    show_drift(figures, "drift_final_mv", drift_final)
 
     ends, average = measure.clock_average(time, vout)
     height, _ = measure.overshoot(ends, average, final, args.step)
-    show("overshoot_pct", 100 * height / (final - before))
+    show(figures, "overshoot_pct", 100 * height / (final - before))
+    return figures
 
 
 def bias_start(args):
+    figures = {}
     data = measure.read_wrdata(run_folder() / "bias_start.txt", ["i(vmeter)"])
     time, current = data["time"], data["i(vmeter)"]
     final = measure.interval_mean(time, current, time[-1] - args.window, time[-1])
     if final <= 0:
         raise MeasureError("the bias gives no current")
-    show("start_us", 1e6 * measure.settle_time(time, current, final, 0.1, args.enable))
+    show(figures, "start_us", 1e6 * measure.settle_time(time, current, final, 0.1, args.enable))
+    return figures
 
 
 def pump_alone(args):
+    figures = {}
     names = ["v(vout)", "v(ph1)", "v(ph2)", "i(vph1)", "i(vph2)", "i(vpump_in)", "i(vout_meter)"]
     data = measure.read_wrdata(run_folder() / "pump_alone.txt", names)
     time, vout = data["time"], data["v(vout)"]
@@ -151,11 +172,13 @@ def pump_alone(args):
 
     level = measure.interval_mean(time, vout, *before)
     _, drift = settling.level_and_drift(time, vout, before[1], periods=20)
-    settling.show_drift("drift_before_step_mv", drift)
+    show_drift(figures, "drift_before_step_mv", drift)
     output = measure.interval_mean(time, data["i(vout_meter)"], *before)
     stepped = measure.interval_mean(time, vout, *after)
     stepped_output = measure.interval_mean(time, data["i(vout_meter)"], *after)
     expected = (args.stages + 1) * args.vin - args.stages * output / (2 * frequency * args.ceff)
+    if stepped_output == output:
+        raise MeasureError("the load step moved no current")
     resistance = (level - stepped) / (stepped_output - output)
 
     # charge from the supplies: the VIN port, and each phase while its driver
@@ -169,19 +192,20 @@ def pump_alone(args):
     stray = (supply - (args.stages + 1) * output) / (args.vin * frequency)
     skew = measure.phase_skew(time, data["v(ph1)"], data["v(ph2)"], args.vin / 2, before[0])
 
-    show("error_pct", 100 * abs(level - expected) / expected)
-    show("vout_v", level)
-    show("expected_v", expected)
-    show("output_ua", 1e6 * output)
-    show("rout_kohm", resistance / 1e3)
-    show("ceff_pf", 1e12 * args.ceff)
-    show("rout_ideal_kohm", args.stages / (2 * frequency * args.ceff) / 1e3)
-    show("stray_pf", 1e12 * stray)
-    show("stray_pct", 100 * stray / args.pumping)
-    show("phase_skew_ns", 1e9 * skew)
+    show(figures, "error_pct", 100 * abs(level - expected) / expected)
+    show(figures, "vout_v", level)
+    show(figures, "expected_v", expected)
+    show(figures, "output_ua", 1e6 * output)
+    show(figures, "rout_kohm", resistance / 1e3)
+    show(figures, "ceff_pf", 1e12 * args.ceff)
+    show(figures, "rout_ideal_kohm", args.stages / (2 * frequency * args.ceff) / 1e3)
+    show(figures, "stray_pf", 1e12 * stray)
+    show(figures, "stray_pct", 100 * stray / args.pumping)
+    show(figures, "phase_skew_ns", 1e9 * skew)
+    return figures
 
 
-def main():
+def parser():
     parser = argparse.ArgumentParser()
     sub = parser.add_subparsers(dest="bench", required=True)
     command = sub.add_parser("startup")
@@ -189,10 +213,7 @@ def main():
     command.add_argument("--data", default="startup.txt")
     sub.add_parser("load_step").add_argument("--step", type=float, required=True)
     for name in ("steady", "power_down"):
-        command = sub.add_parser(name)
-        command.add_argument("--start", type=float, required=True)
-        if name == "steady":
-            command.add_argument("--load", type=float, required=True)
+        sub.add_parser(name).add_argument("--start", type=float, required=True)
     sub.add_parser("outer_step").add_argument("--step", type=float, required=True)
     command = sub.add_parser("pump_alone")
     for name in ("step", "vin", "ceff", "pumping"):
@@ -201,9 +222,17 @@ def main():
     command = sub.add_parser("bias_start")
     command.add_argument("--enable", type=float, required=True)
     command.add_argument("--window", type=float, required=True)
-    args = parser.parse_args()
+    return parser
+
+
+BENCHES = {bench.__name__: bench for bench in (startup, load_step, steady, power_down, outer_step,
+                                                bias_start, pump_alone)}
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
     try:
-        globals()[args.bench](args)
+        BENCHES[args.bench](args)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,16 +6,19 @@ coolpump efficiency and ripple at 200 uA
 .include benches/regulating.spice
 
 * STIMULATOR LOAD
-* The output stays near 10 V from the start, so a plain sink serves.
-iload vout 0 200u
+* The output stays near 10 V from the start, so a plain sink serves. The
+* meter gives the current that the load really draws.
+vload_meter vout load 0
+iload load 0 200u
 
 .tran 1n 2.5u 0 5n
 .control
-save v(vout) i(vdd) i(vdd18) v(vdd) v(vdd18) v(xdut.vin) v(vref) v(xdut.ph1) v(xdut.ph2) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.a4) v(xdut.xpump.b4)
+save v(vout) i(vload_meter) i(vdd) i(vdd18) v(vdd) v(vdd18) v(xdut.vin) v(vref) v(xdut.ph1) v(xdut.ph2) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.a4) v(xdut.xpump.b4)
 run
-rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata steady.txt v(vout) i(vdd) i(vdd18) v(vdd) v(vdd18) v(xdut.vin) v(vref) v(xdut.ph1) v(xdut.ph2) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.a4) v(xdut.xpump.b4)
+wrdata steady.txt v(vout) i(vload_meter) i(vdd) i(vdd18) v(vdd) v(vdd18) v(xdut.vin) v(vref) v(xdut.ph1) v(xdut.ph2) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xpump.a3) v(xdut.xpump.b3) v(xdut.xpump.a4) v(xdut.xpump.b4)
+
+rusage time
 .endc
 .end

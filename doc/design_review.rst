@@ -535,3 +535,20 @@ runs shared it, so their CPU figures are comparable only within a row.
      - ``signoff sim`` of ``trimmed`` at slow_cold (ten samples), and
        ``trimmed.vout_0ua_v`` with ``trimmed.drift_0ua_mv`` at every corner
        and sample in CI
+   * - D2
+     - No test reached ``benches/figures.py``, which computes the main rows,
+       and ``steady`` took the delivered current from ``--load``, so with
+       the load source gone from ``steady.sp`` efficiency would have read
+       about 76 % and passed.
+     - serious
+     - ``tests/test_figures.py`` gives every bench function of
+       ``figures.py`` known answers tight enough to catch a factor of 2 or
+       a swapped sign or edge, unequal values in both orders where it picks
+       a worst (each MIM plate, either branch), and missing or garbled
+       inputs that must fail. ``steady`` meters the load with a zero-volt
+       source in series and takes output power from it; with no load
+       current the efficiency reads 0 %. ``steady`` at typical, slow_cold
+       and fast_hot gave 200 uA from the meter and 33.83, 38.35 and
+       29.78 % efficiency (``signoff sim``, with the deck of D3, whose
+       transient is the same but for an open 1 Tohm hold on SS).
+     - ``tests/test_figures.py``; ``steady.eff_pct`` at every corner in CI
