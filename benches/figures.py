@@ -37,6 +37,30 @@ def show_drift(figures, name, drift):
     figures[name] = 1e3 * drift
 
 
+def read_printed(path, names):
+    """Read the "name = value" lines that ngspice's print writes for an operating point."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    values = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        try:
+            number = float(value)
+        except ValueError:
+            number = None
+        if not equals or number is None or not np.isfinite(number):
+            raise MeasureError(f"{path} holds a line that is not a finite value: {line!r}")
+        values[name.strip()] = number
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
 def final_level(time, vout):
     start, stop = measure.whole_periods(time[-1] - FINAL_PERIODS * CLOCK_PERIOD, time[-1])
     return measure.interval_mean(time, vout, start, stop)
@@ -81,8 +105,10 @@ def steady(args):
     figures = {}
     pump_nodes = [f"v(xdut.xpump.{side}{stage})" for stage in range(1, 5) for side in "ab"]
     names = ["v(vout)", "i(vload_meter)", "i(vdd)", "i(vdd18)", "v(vdd)", "v(vdd18)",
-             "v(xdut.vin)", "v(vref)", "v(xdut.ph1)", "v(xdut.ph2)"] + pump_nodes
+             "v(xdut.vin)", "v(xdut.ph1)", "v(xdut.ph2)"] + pump_nodes
     data = measure.read_wrdata(run_folder() / "steady.txt", names)
+    clamped = read_printed(run_folder() / "steady_ceiling.txt",
+                           ["v(xdut.vin)", "v(xdut.vref_ldo)", "v(vref)"])
     time, vout = data["time"], data["v(vout)"]
     start, stop = measure.whole_periods(args.start, time[-1])
 
@@ -95,11 +121,14 @@ def steady(args):
     show(figures, "eff_pct", 100 * measure.efficiency(time, delivered, drawn, start, stop))
     show(figures, "ripple_mv", 1e3 * measure.peak_to_peak(time, vout, start, stop))
 
-    # VIN against the LDO's clamp at twice VREF
+    # VIN against the VIN of the operating point with VREF_LDO at its clamp
+    if clamped["v(xdut.vref_ldo)"] <= clamped["v(vref)"]:
+        raise MeasureError("VREF_LDO is not above VREF in the clamped operating point")
     vin = measure.interval_mean(time, data["v(xdut.vin)"], start, stop)
-    clamp = 2 * measure.interval_mean(time, data["v(vref)"], start, stop)
     show(figures, "vin_v", vin)
-    show(figures, "vin_clamp_margin_v", clamp - vin)
+    show(figures, "vref_ldo_clamp_v", clamped["v(xdut.vref_ldo)"])
+    show(figures, "vin_ceiling_v", clamped["v(xdut.vin)"])
+    show(figures, "vin_headroom_v", clamped["v(xdut.vin)"] - vin)
 
     # Dickson stages hold their node against a phase, Cockcroft-Walton
     # stages against the same side one stage lower

@@ -216,14 +216,15 @@ committed here, with the extracted pump core.
      - The VIN window: regulation at 200 uA needs VIN within about 70 mV of
        the 2.4 V clamp at fast_hot, and the stage-2 MIM sees 2 VIN.
      - serious
-     - ``steady`` prints VIN, its margin to the clamp and the highest
-       voltage on a pumping MIM, with rows of the project's own that keep
-       both margins positive. Before CI at fast_hot with the extracted core:
+     - ``steady`` prints VIN, its headroom to the VIN that the LDO gives
+       with VREF_LDO at its clamp (D3), and the highest voltage on a
+       pumping MIM, with rows of the project's own that keep both margins
+       positive. Before CI at fast_hot with the extracted core:
        VIN 2.344 V, 56 mV to the clamp, MIM 4.41 V, and 71 mV and 4.38 V
        after the repairs of V5 (CI run of the README). Series MIM on stage 2
        was not taken, because its area and plate stray cost the efficiency
        that fast_hot lacked then. Mismatch is not applied in ``steady``.
-     - ``steady.vin_clamp_margin_v`` and ``steady.mim_margin_v`` at every
+     - ``steady.vin_headroom_v`` and ``steady.mim_margin_v`` at every
        corner
    * - V4
      - pump_equation at fast_hot and 200 uA: 5.53 % against 5 %.
@@ -552,3 +553,24 @@ runs shared it, so their CPU figures are comparable only within a row.
        29.78 % efficiency (``signoff sim``, with the deck of D3, whose
        transient is the same but for an open 1 Tohm hold on SS).
      - ``tests/test_figures.py``; ``steady.eff_pct`` at every corner in CI
+   * - D3
+     - ``vin_clamp_margin`` was 2 VREF - VIN. With VREF_LDO at its clamp the
+       LDO's soft minimum and offset give VIN 2.397 to 2.403 V, so the row
+       read a few millivolts either side of zero in the very case it
+       exists for.
+     - serious
+     - ``steady`` now measures the ceiling in the same run: after the
+       transient an operating point stops the pump, so the output and VFB
+       sit near ground and the outer amplifier drives VREF_LDO to its
+       clamp, while ``iprime`` draws the pump's input current at 200 uA and
+       SS is held at VDD. The row ``vin_headroom`` holds
+       ``steady.vin_headroom_v``, that ceiling less VIN, above 0. It reads
+       112, 142 and 75 mV at typical, slow_cold and fast_hot (ceiling
+       2.402, 2.401 and 2.403 V), so fast_hot misses the 100 mV aim. A
+       run at typical driven past the ceiling (400 uA) read +1.1 mV. A
+       copy of the bias, outer amplifier and LDO beside the supply gave
+       the same ceiling (2.40173 V at typical) for 19 % more CPU, against
+       1.5 % for the operating point.
+     - ``signoff sim`` of ``steady`` at the three corners; the 400 uA case
+       on an edited copy of the deck, not kept; ``tests/test_figures.py``;
+       ``steady.vin_headroom_v`` at every corner in CI

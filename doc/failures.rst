@@ -704,3 +704,24 @@ Fix
    took as long on the same loaded machine, so the slowdown was not real.
    The scaled cards were kept all the same, because they keep every
    element positive and err towards more capacitance.
+
+VIN ceiling from a copy of the blocks
+-------------------------------------
+
+Symptom
+   The first VIN headroom figure of ``steady`` took its ceiling from a copy
+   of the bias, the outer amplifier with VFB held low and the LDO, placed
+   after the supply in the deck. It gave the ceiling (2.40173 V at
+   typical) but added 19 % to the bench's CPU, and still 10 to 14 % with
+   the logic nets shared and the bias mirrored from the supply.
+
+Cause
+   The copy's outer amplifier and LDO are about 14 % of the supply's
+   transistors, and they are solved at every step of the transient.
+
+Fix
+   An operating point after the transient, with the pump stopped and its
+   input current drawn by ``iprime``, gives the same figure from the
+   supply's own devices for 1.5 % more CPU. SS must be held at VDD there,
+   because the stopped soft start leaves it at 1.33 V, which puts the
+   clamp 12 mV low.

@@ -160,7 +160,6 @@ def steady_columns(time, **changes):
         "v(vdd)": 3.3,
         "v(vdd18)": 1.8,
         "v(xdut.vin)": 2.29,
-        "v(vref)": 1.2,
         "v(xdut.ph1)": phase,
         "v(xdut.ph2)": 2.3 - phase,
     }
@@ -177,12 +176,22 @@ def raise_plate(columns, time, side, stage, amount, start=0.0):
         columns[name] = np.where(time >= start, columns[name] + amount, columns[name])
 
 
-def run_steady(folder, columns, time):
+def write_ceiling(folder, vin=2.397, vref_ldo=1.43, vref=1.2, lines=None):
+    """The operating point as ngspice's print writes it."""
+    if lines is None:
+        lines = [f"v(xdut.vin) = {vin:.10e}", f"v(xdut.vref_ldo) = {vref_ldo:.10e}", f"v(vref) = {vref:.10e}"]
+    path = folder / "steady_ceiling.txt"
+    path.write_text("".join(line + "\n" for line in lines))
+    return path
+
+
+def run_steady(folder, columns, time, **ceiling):
     write_run(folder, "steady.txt", time, columns)
+    write_ceiling(folder, **ceiling)
     return figures.steady(arguments("steady", "--start", 2e-6))
 
 
-def test_steady_efficiency_ripple_and_margins(run_folder):
+def test_steady_efficiency_ripple_and_headroom(run_folder):
     time = grid(2.5e-6)
     result = run_steady(run_folder, steady_columns(time), time)
     assert result["drift_before_window_mv"] == pytest.approx(0.0, abs=1e-9)
@@ -190,7 +199,9 @@ def test_steady_efficiency_ripple_and_margins(run_folder):
     assert result["eff_pct"] == pytest.approx(100 * 10.0 * 200e-6 / (3.3 * 1.8e-3 + 1.8 * 10e-6), rel=1e-9)
     assert result["ripple_mv"] == pytest.approx(20.0)
     assert result["vin_v"] == pytest.approx(2.29)
-    assert result["vin_clamp_margin_v"] == pytest.approx(0.11)
+    assert result["vref_ldo_clamp_v"] == pytest.approx(1.43)
+    assert result["vin_ceiling_v"] == pytest.approx(2.397)
+    assert result["vin_headroom_v"] == pytest.approx(0.107)
     assert result["mim_max_v"] == pytest.approx(3.0)
     assert result["mim_margin_v"] == pytest.approx(2.0)
 
@@ -223,6 +234,61 @@ def test_steady_refuses_supplies_that_deliver_no_power(run_folder):
     columns = steady_columns(time, **{"i(vdd)": 1.8e-3, "i(vdd18)": 10e-6})
     with pytest.raises(MeasureError):
         run_steady(run_folder, columns, time)
+
+
+@pytest.mark.parametrize("vin, ceiling", [(2.29, 2.397), (2.397, 2.29)])
+def test_steady_headroom_is_ceiling_less_vin_in_either_order(run_folder, vin, ceiling):
+    time = grid(2.5e-6)
+    columns = steady_columns(time, **{"v(xdut.vin)": vin})
+    assert run_steady(run_folder, columns, time, vin=ceiling)["vin_headroom_v"] == pytest.approx(ceiling - vin)
+
+
+def test_steady_headroom_is_zero_when_vin_sits_at_the_ceiling(run_folder):
+    time = grid(2.5e-6)
+    columns = steady_columns(time, **{"v(xdut.vin)": 2.397})
+    assert run_steady(run_folder, columns, time)["vin_headroom_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_steady_ceiling_needs_vref_ldo_at_its_clamp(run_folder):
+    time = grid(2.5e-6)
+    with pytest.raises(MeasureError, match="VREF_LDO"):
+        run_steady(run_folder, steady_columns(time), time, vref_ldo=1.15)
+
+
+def test_steady_without_the_ceiling_file_fails(run_folder):
+    time = grid(2.5e-6)
+    write_run(run_folder, "steady.txt", time, steady_columns(time))
+    with pytest.raises(MeasureError, match="steady_ceiling.txt"):
+        figures.steady(arguments("steady", "--start", 2e-6))
+
+
+@pytest.mark.parametrize(
+    "lines",
+    [
+        [],
+        ["v(xdut.vin) = 2.397", "v(vref) = 1.2"],
+        ["v(xdut.vin) = 2.397", "v(xdut.vref_ldo) = 1.43", "v(vref) 1.2"],
+        ["v(xdut.vin) = 2.397", "v(xdut.vref_ldo) = 1.43", "v(vref) = one"],
+        ["v(xdut.vin) = nan", "v(xdut.vref_ldo) = 1.43", "v(vref) = 1.2"],
+        ["v(xdut.vin) = 2.397", "v(xdut.vref_ldo) = inf", "v(vref) = 1.2"],
+    ],
+)
+def test_steady_refuses_a_garbled_ceiling_file(run_folder, lines):
+    time = grid(2.5e-6)
+    with pytest.raises(MeasureError):
+        run_steady(run_folder, steady_columns(time), time, lines=lines)
+
+
+def test_read_printed_takes_ngspice_print_lines(tmp_path):
+    path = write_ceiling(tmp_path, lines=["v(xdut.vin) = 2.4017259309e+00", "", "v(vref) = 1.2000000000e+00"])
+    assert figures.read_printed(path, ["v(xdut.vin)", "v(vref)"]) == {"v(xdut.vin)": 2.4017259309, "v(vref)": 1.2}
+
+
+def test_steady_headroom_is_taken_over_the_window(run_folder):
+    time = grid(2.5e-6)
+    vin = np.where(time < 2e-6, 2.45, 2.29)
+    result = run_steady(run_folder, steady_columns(time, **{"v(xdut.vin)": vin}), time)
+    assert result["vin_headroom_v"] == pytest.approx(0.107)
 
 
 @pytest.mark.parametrize("side, stage", sorted(PLATE_NODES))
@@ -421,6 +487,8 @@ CASES = {
 def case_run(folder, bench):
     options, name, columns, stop = CASES[bench]
     time = grid(stop)
+    if bench == "steady":
+        write_ceiling(folder)
     return [bench] + options, name, time, columns(time)
 
 
@@ -498,11 +566,13 @@ def command(folder, *argv):
 def test_command_prints_each_figure_as_name_and_number(tmp_path):
     time = grid(2.5e-6)
     write_run(tmp_path, "steady.txt", time, steady_columns(time))
+    write_ceiling(tmp_path)
     finished = command(tmp_path, "steady", "--start", 2e-6)
     assert finished.returncode == 0, finished.stderr
     printed = dict(line.split(" = ") for line in finished.stdout.splitlines())
-    assert float(printed["vin_clamp_margin_v"]) == pytest.approx(0.11)
+    assert float(printed["vin_headroom_v"]) == pytest.approx(0.107)
     assert float(printed["eff_pct"]) == pytest.approx(33.5683, rel=1e-5)
+    assert "vin_clamp_margin_v" not in printed
 
 
 def test_command_exits_non_zero_on_a_missing_file(tmp_path):
@@ -515,6 +585,7 @@ def test_command_exits_non_zero_on_a_missing_file(tmp_path):
 def test_command_takes_no_load_argument(tmp_path):
     time = grid(2.5e-6)
     write_run(tmp_path, "steady.txt", time, steady_columns(time))
+    write_ceiling(tmp_path)
     finished = command(tmp_path, "steady", "--start", 2e-6, "--load", 200e-6)
     assert finished.returncode != 0
     assert finished.stdout == ""
