@@ -11,7 +11,8 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists run test unit signoff divider_ac crossings clean layout layout_png
+.PHONY: all setup netlists run test unit signoff divider_ac crossings clean layout layout_png \
+	model_load model_trim model_bursts
 
 PYTHON ?= python3
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
@@ -86,6 +87,20 @@ crossings: netlists layout
 	@mkdir -p $(BUILD)
 	signoff sim signoff/crossings/coolpump.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		--samples 2 -j 4 --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
+
+# MODEL RECORDS
+# long runs of the real-number model, outside CI (doc/model_records.rst),
+# from the parameters that the model bench writes at typical unless PARAMS
+# names another file
+PARAMS ?= $(BUILD)/signoff/coolpump.sim.model/spec/model/typical/model.params
+MODEL_RECORDS := $(BUILD)/model_records
+
+model_load model_trim model_bursts: model_%: setup
+	@test -f $(PARAMS) || { echo "no $(PARAMS): run signoff sim signoff/coolpump.toml model --corner typical, or give PARAMS=FILE"; exit 1; }
+	@mkdir -p $(MODEL_RECORDS)
+	$(PYTHON) model/run.py $* --params $(PARAMS) --folder $(MODEL_RECORDS)/$* > $(MODEL_RECORDS)/$*.txt
+	@cat $(MODEL_RECORDS)/$*.txt
+	$(if $(filter bursts,$*),$(PYTHON) model/plot_records.py $(MODEL_RECORDS)/bursts/bursts.txt doc/model_bursts.png)
 
 clean:
 	rm -rf $(BUILD)

@@ -498,44 +498,6 @@ runs shared it, so their CPU figures are comparable only within a row.
        stage-2 MIM at the trim-entry point).
      - ``stress`` at slow_cold (``signoff sim``, both versions on the same
        machine), and every supply bench in CI
-   * - D5
-     - Documents that no longer held: ``doc/startup.png`` came from the
-       first cut, ``doc/crossings.rst`` cited a commit outside the history
-       and figures no longer printed, this table called ``ci_time`` and
-       efficiency pending, the ``device_ratings`` reason named the
-       trim-entry MIM as its mechanism with no attempt on it, ``ldo_loop``
-       printed ``pm_trim_deg`` with no row, and the README gave the
-       untrimmed spread under every corner though it is taken at 27 C and
-       3.3 V.
-     - minor
-     - ``make run`` redrew ``doc/startup.png`` at typical on this design,
-       with EN's time read from ``benches/startup.sp``. The crossings
-       figures were taken out and ``crossings`` went on ``signoff/pending``
-       as not run on this design. M4 and V5 say what is met. The
-       ``device_ratings`` reason names its three mechanisms and which have
-       attempts. The project row ``ldo_phase_margin_trim`` holds
-       ``pm_trim_deg`` to 45 deg (67.0 deg at fast_hot). The README gives
-       the untrimmed spread once, with its condition.
-     - ``make run`` (typical), ``signoff sim`` of ``ldo_loop`` at fast_hot,
-       ``tests/test_plot_startup.py``, and ``ldo_loop.pm_trim_deg`` at
-       every corner in CI
-   * - D4
-     - Each trimmed loop started at its own sample's balance with VREF_LDO
-       preset, so a dead outer amplifier would still have passed
-       ``trimmed_output``.
-     - serious
-     - Every sample's no-load run starts from code 16's regulating state at
-       the corner, with the sample's own code on TRIM, and runs 3.1 us
-       rather than 1.5 us, so its loop must move the output by the code
-       difference. ``trimmed`` prints that move as ``moved_0ua_mv``, and
-       its drift row stands as before. At slow_cold the ten samples moved
-       by -59.6 to +136.3 mV (codes 13 to 23) and ended at 9.984 to
-       10.011 V, drifting 0.007 to 0.046 mV against 2 mV. The no-load run
-       took 175 to 210 CPU s per sample on this machine, against 70 to
-       81 s for the 1.4 us run at 200 uA.
-     - ``signoff sim`` of ``trimmed`` at slow_cold (ten samples), and
-       ``trimmed.vout_0ua_v`` with ``trimmed.drift_0ua_mv`` at every corner
-       and sample in CI
    * - D2
      - No test reached ``benches/figures.py``, which computes the main rows,
        and ``steady`` took the delivered current from ``--load``, so with
@@ -574,3 +536,41 @@ runs shared it, so their CPU figures are comparable only within a row.
      - ``signoff sim`` of ``steady`` at the three corners; the 400 uA case
        on an edited copy of the deck, not kept; ``tests/test_figures.py``;
        ``steady.vin_headroom_v`` at every corner in CI
+   * - D4
+     - Each trimmed loop started at its own sample's balance with VREF_LDO
+       preset, so a dead outer amplifier would still have passed
+       ``trimmed_output``.
+     - serious
+     - Every sample's no-load run starts from code 16's regulating state at
+       the corner, with the sample's own code on TRIM, and runs 3.1 us
+       rather than 1.5 us, so its loop must move the output by the code
+       difference. ``trimmed`` prints that move as ``moved_0ua_mv``, and
+       its drift row stands as before. At slow_cold the ten samples moved
+       by -59.6 to +136.3 mV (codes 13 to 23) and ended at 9.984 to
+       10.011 V, drifting 0.007 to 0.046 mV against 2 mV. The no-load run
+       took 175 to 210 CPU s per sample on this machine, against 70 to
+       81 s for the 1.4 us run at 200 uA.
+     - ``signoff sim`` of ``trimmed`` at slow_cold (ten samples), and
+       ``trimmed.vout_0ua_v`` with ``trimmed.drift_0ua_mv`` at every corner
+       and sample in CI
+   * - D5
+     - Documents that no longer held: ``doc/startup.png`` came from the
+       first cut, ``doc/crossings.rst`` cited a commit outside the history
+       and figures no longer printed, this table called ``ci_time`` and
+       efficiency pending, the ``device_ratings`` reason named the
+       trim-entry MIM as its mechanism with no attempt on it, ``ldo_loop``
+       printed ``pm_trim_deg`` with no row, and the README gave the
+       untrimmed spread under every corner though it is taken at 27 C and
+       3.3 V.
+     - minor
+     - ``make run`` redrew ``doc/startup.png`` at typical on this design,
+       with EN's time read from ``benches/startup.sp``. The crossings
+       figures were taken out and ``crossings`` went on ``signoff/pending``
+       as not run on this design. M4 and V5 say what is met. The
+       ``device_ratings`` reason names its three mechanisms and which have
+       attempts. The project row ``ldo_phase_margin_trim`` holds
+       ``pm_trim_deg`` to 45 deg (67.0 deg at fast_hot). The README gives
+       the untrimmed spread once, with its condition.
+     - ``make run`` (typical), ``signoff sim`` of ``ldo_loop`` at fast_hot,
+       ``tests/test_plot_startup.py``, and ``ldo_loop.pm_trim_deg`` at
+       every corner in CI

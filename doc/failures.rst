@@ -725,3 +725,55 @@ Fix
    supply's own devices for 1.5 % more CPU. SS must be held at VDD there,
    because the stopped soft start leaves it at 1.33 V, which puts the
    clamp 12 mV low.
+
+Icarus 13 and $isunknown on a concatenation
+-------------------------------------------
+
+Symptom
+   The model stopped at its first step with "EN or TEST unknown" while
+   both inputs were driven to 0.
+
+Cause
+   Icarus 13 returns 1 from ``$isunknown({en, test})`` whatever the bits
+   are. Each input alone gives the right answer.
+
+Fix
+   Each input is tested alone, and only when an input changes, because
+   system functions cost a large share of each 0.5 ns step in vvp.
+
+Model bench's pump runs
+-----------------------
+
+Symptom
+   With the pump fed from an ideal VIN source, the fitted pump predicted
+   the supply's VIN 8.6 mV high at typical. A pump run with a free output
+   did not settle in 1.2 us (-3.1 mV over 10 clock periods at no load).
+   DC sweeps of the LDO fell back on gmin stepping at almost every point
+   (30 s against 1.5 s for separate operating points).
+
+Cause
+   The LDO's output impedance and ripple are part of what the pump sees,
+   and the 50 pF output with the pump's output resistance settles slowly.
+
+Fix
+   The model bench's pump runs are fed by the LDO itself and hold VOUT at
+   10.0 and 10.8 V with a source, which settles the supply current within
+   0.1 % in 0.7 us. The LDO's DC points are separate operating points. The
+   VIN error then fell to 0.2 mV.
+
+Model output above the transistors
+----------------------------------
+
+Symptom
+   The first model bench put the model's settled output 9 to 36 mV above
+   the transistors' at 200 uA (``model`` at the three corners).
+
+Cause
+   The VREF_LDO clamp sinks about 95 nA at the regulating level, which
+   against the outer amplifier's 25 uS is an input offset of -1.4 to
+   -4.0 mV. The model had no term for it.
+
+Fix
+   ``outer_offset`` (VFB less its target at balance, from the outer
+   amplifier's block run) is a parameter of the model. The output then
+   agrees within 2.2 to 3.0 mV and VIN within 0.3 to 0.5 mV.
