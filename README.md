@@ -22,8 +22,9 @@ a clocked StrongARM comparator.
               VREF   └──(TEST)──► comparator ──► level_down ──► CMP_OUT
 ```
 
-This is v0.2. Every block is transistors in its own xschem schematic, and
-the pump core is drawn by a Magic script (`layout/pump_core.tcl`). Every
+This is v0.2 with the first part of v0.3, the real-number model. Every
+block is transistors in its own xschem schematic, and the pump core is
+drawn by a Magic script (`layout/pump_core.tcl`). Every
 supply bench simulates the pump core's extracted netlist, with the well and
 deep n-well junctions that Magic does not extract beside it in `pump_wells`.
 The other blocks are simulated from their schematics. Each figure below says
@@ -203,13 +204,13 @@ phase to 2 MHz.
 | pump_wells | the drawn core's well and deep n-well junctions as level-1 diodes built from the kit's figures, beside the core and outside LVS |
 | clock_gen | EN and TEST gating on VIN, one split into two matched paths held complementary, skewed pre-drivers for break-before-make, 400/112 um final stages sized so that the phases cross at mid-swing |
 | ldo | PMOS pass device, two-stage Miller amplifier whose reference is the lower of VREF_LDO and VREF, gain-of-2 res_high_po feedback, current limit with 3 pF and 1.3 kohm on its sense node, 200 pF thick-oxide decoupling, TEST bleeder |
-| outer_amp | PMOS-input folded cascode, reference the lower of VREF and the soft-start ramp, type II network on VREF_LDO (35 kohm, 8.8 pF), VREF_LDO clamp near 1.43 V stacked under the soft-start ramp, output to the comparator in TEST |
-| soft_start | switched-capacitor ramp from CLK (54 fF into 16 pF, each clock period moves SS 1/300 of the way to VDD, about 3.4 us to VREF at 3.3 V), preset pulse of 50 to 80 ns when TEST falls |
+| outer_amp | PMOS-input folded cascode, reference the lower of VREF and the soft-start ramp, type II network on VREF_LDO (a 0.69 x 146 um res_high_po and a 47 x 47 um MIM, which the model bench fits as 73.6 kohm and 4.41 pF at typical), VREF_LDO clamp near 1.43 V stacked under the soft-start ramp, output to the comparator in TEST |
+| soft_start | switched-capacitor ramp from CLK (54 fF into 16 pF, each clock period moves SS about 1/300 of the way to VDD, 1/283 in the model bench at typical, about 3.4 us to VREF at 3.3 V), preset pulse of 50 to 80 ns when TEST falls |
 | divider | 2.5 Mohm res_high_po string, 32 taps of 570 ohm, C_ff and C_tap, tap tree of PMOS gates with a minimum NMOS beside each, decoded on VDD18 |
 | comparator | StrongARM latch on VDD with a NOR output latch |
 | bias | constant-gm reference with start-up, 5 uA to the LDO and to the outer amplifier |
 | level_up, level_down | thick-oxide shifters VDD18 to VDD (with an enable that stops the clock shifters in power-down) and VDD to VDD18 |
-| load_cap | 50 pF as three 150 pF MIM in series with a 2 Mohm ladder |
+| load_cap | 50 pF as three 150 pF MIM in series, each across a 2 Mohm section of a 6 Mohm ladder |
 
 The top level `spice/coolpump.spice` instantiates the cells and adds the
 estimated wire loads of the long nets between blocks; the drawn core holds
