@@ -183,8 +183,8 @@ committed here, with the extracted pump core.
        peaks 9.995 to 10.062 V, and the no-load start-up settles in 3.40 to
        3.85 us. ``reenable`` lowers EN for 3 us from regulation and raises
        it again: peaks 9.991 to 10.045 V and back within 2 % in 3.33 to
-       4.63 us over both loads and the three corners. At no load the output
-       first falls to 6.1 to 7.0 V, because the soft start restarts from
+       4.64 us over both loads and the three corners. At no load the output
+       first falls to 6.1 to 7.1 V, because the soft start restarts from
        zero and the switches conduct both ways; that costs time but stays
        inside the 6 us.
      - ``startup_no_load.peak_v`` and ``startup_no_load.settle_us`` (rows
@@ -201,8 +201,8 @@ committed here, with the extracted pump core.
      - Not closed. Four attempts on the start-up forward bias are recorded
        in ``doc/failures.rst``, so the row stays pending until the whole
        specification is built. In the CI run of the README the least
-       margins are -0.716, -0.780 and -0.800 V (typical, slow_cold,
-       fast_hot): the start-up forward bias reaches 1.08 V at slow_cold,
+       margins are -0.709, -0.773 and -0.800 V (typical, slow_cold,
+       fast_hot): the start-up forward bias reaches 1.07 V at slow_cold,
        the trim-entry DC point puts 5.27 and 5.80 V on the stage-2 MIM at
        typical and fast_hot, and the clock driver's xclock.xm1 drain is
        forward-biased by up to 0.80 V at trim entry and exit. Nothing in
@@ -220,8 +220,9 @@ committed here, with the extracted pump core.
        with VREF_LDO at its clamp (D3), and the highest voltage on a
        pumping MIM, with rows of the project's own that keep both margins
        positive. Before CI at fast_hot with the extracted core:
-       VIN 2.344 V, 56 mV to the clamp, MIM 4.41 V, and 71 mV and 4.38 V
-       after the repairs of V5 (CI run of the README). Series MIM on stage 2
+       VIN 2.344 V, 56 mV to the clamp, MIM 4.41 V. After the repairs of V5
+       the MIM sees 4.38 V and the headroom of D3 is 75 mV (CI run of the
+       README). Series MIM on stage 2
        was not taken, because its area and plate stray cost the efficiency
        that fast_hot lacked then. Mismatch is not applied in ``steady``.
      - ``steady.vin_headroom_v`` and ``steady.mim_margin_v`` at every
@@ -229,7 +230,7 @@ committed here, with the extracted pump core.
    * - V4
      - pump_equation at fast_hot and 200 uA: 5.53 % against 5 %.
      - serious
-     - Not closed. With the extracted core it was 6.61 %, and 5.85 % with
+     - Not closed. With the extracted core it was 6.61 %, and 5.84 % with
        the stacked MIM and the phase drivers of V5 (CI run of the README).
        The attempts are recorded in ``doc/failures.rst``.
      - ``pump_alone.error_pct``, pending ``pump_equation``
@@ -264,9 +265,11 @@ committed here, with the extracted pump core.
        code from ``benches/trim_dc.sp``, a DC bench of the four code-setting
        blocks with the tester's force servoed to the comparator's threshold.
        The whole run took 104.3 CPU minutes in the CI of 7510403, and
-       120.1 with the re-enable bench added (CI run of the README). A
-       second run of the same simulations (CI of b96b3c3) took 133.2, so the
-       130 minutes are not held with margin.
+       120.1 with the re-enable bench added (CI of 9aeaf2c). A second run
+       of the same simulations (CI of b96b3c3) took 133.2. The CI of
+       3e8b448, with the repairs D1 to D5 and the model, took 455.5 CPU
+       minutes on a machine about three times slower, so the 180 minutes
+       asked of it were not shown (README).
      - the CPU table of the README, the rows ending in ``_settled`` and
        ``trim_spare_codes``
    * - V7
