@@ -13,7 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import settling  # noqa: E402
 import spice_run  # noqa: E402
+import trimmed  # noqa: E402
 from measure import CLOCK_PERIOD, MeasureError  # noqa: E402
+from trimmed import CODES, NOMINAL_CODE, REFERENCE, divider_ratios, soft_minimum  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -22,15 +24,10 @@ RUNNER = ROOT / "model" / "run.py"
 STAGES = 4
 FREQUENCY = 1 / CLOCK_PERIOD
 CEFF = 9.257e-12  # effective stage capacitance of the design
-REFERENCE = 1.2
 TARGET = 10.0
 LOAD = 200e-6
 PUMP_LEVELS = {"light": 10.8, "full": 10.0}  # held output of the two pump runs, V
-NOMINAL_CODE = 16
-CODES = range(32)
 DROPOUT_BAND = 0.01  # VIN this far below its regulated level marks the dropout
-RATIO_AGREEMENT = 1e-4
-BALANCE_ERROR = 1e-3  # PRE - VREF left by the trim bench's servo, V
 LDO_FEEDBACK = 1.11e6  # the model's own load on VIN, ohm
 
 # soft-start windows, one clock period each, SOFT_START_PERIODS apart
@@ -113,13 +110,6 @@ def pump_run(data):
 
 # LDO
 
-def soft_minimum(first, second, softness):
-    """-s ln(exp(-a/s) + exp(-b/s)), written around the lower input."""
-    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
-    lower = np.minimum(first, second)
-    return lower - softness * np.log1p(np.exp(-np.abs(first - second) / softness))
-
-
 def selector_inverse(reference, softness):
     """VREF_LDO that gives the LDO the reference below VREF."""
     if not reference < REFERENCE:
@@ -138,7 +128,7 @@ def ldo_fit(levels, outputs):
         raise MeasureError("the LDO sweep does not reach both sides of VREF")
 
     def solve(softness):
-        reference = soft_minimum(levels, REFERENCE, softness)
+        reference = soft_minimum(levels, softness)
         matrix = np.column_stack([reference, np.ones_like(reference)])
         (gain, offset), *_ = np.linalg.lstsq(matrix, outputs, rcond=None)
         error = outputs - matrix @ np.array([gain, offset])
@@ -211,23 +201,6 @@ def soft_start_step(time, ramp, vdd, first=SOFT_START_FIRST, periods=SOFT_START_
     if not 0 <= early < late < vdd:
         raise MeasureError(f"the soft start does not rise towards VDD ({early:.4g} V, then {late:.4g} V)")
     return 1 - ((vdd - late) / (vdd - early)) ** (1 / periods)
-
-
-# DIVIDER
-
-def divider_ratios(found):
-    """VFB / VOUT of every code from the trim bench's taps; code c selects
-    tap 31 - c."""
-    try:
-        ratios = np.array([found[f"tap{31 - code}"] for code in CODES])
-        selected = found["selected"]
-    except KeyError as error:
-        raise MeasureError(f"the trim bench printed no {error.args[0]}") from error
-    if np.any(np.diff(ratios) >= 0) or ratios[-1] <= 0:
-        raise MeasureError("the divider ratio does not fall with the code")
-    if abs(selected - ratios[NOMINAL_CODE]) > RATIO_AGREEMENT * ratios[NOMINAL_CODE]:
-        raise MeasureError("VFB is not the tap that code 16 selects")
-    return ratios
 
 
 # FILES
@@ -396,14 +369,11 @@ def block_parameters(runs, folder, vdd):
     power_down = mean("i(vdd)", POWER_DOWN_WINDOW) + mean("i(vdd18)", POWER_DOWN_WINDOW)
 
     # DIVIDER RATIOS AND COMPARATOR OFFSET, IN THE TRIM STATE
-    log = runs.run("trim_dc.sp", "trim_dc", code=NOMINAL_CODE)
-    found = spice_run.results(log, "trim_dc")
+    found, trim_cpu = trimmed.trim(runs.env, runs.folder, runs.env["SIGNOFF_HEADER"])
+    runs.cpu += trim_cpu
     ratios = divider_ratios(found)
-    missing = [name for name in ("residual", "balance", "reference") if name not in found]
-    if missing:
-        raise MeasureError(f"the trim bench printed no {', '.join(missing)}")
-    if abs(found["residual"]) > BALANCE_ERROR:
-        raise MeasureError(f"the trim servo did not balance: PRE - VREF = {1e3 * found['residual']:.3g} mV")
+    if "reference" not in found:
+        raise MeasureError("the trim bench printed no reference")
 
     # VFB as the tap ratio times the balance: the deck prints six digits,
     # which leave VFB itself in steps of 0.1 mV

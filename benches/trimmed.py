@@ -53,10 +53,14 @@ def trim_header(header):
 
 def divider_ratios(found):
     """Ratio VFB / VOUT of every code; code c selects tap 31 - c."""
-    ratios = np.array([found[f"tap{31 - code}"] for code in CODES])
-    if np.any(np.diff(ratios) >= 0):
+    try:
+        ratios = np.array([found[f"tap{31 - code}"] for code in CODES])
+        selected = found["selected"]
+    except KeyError as error:
+        raise MeasureError(f"the trim bench printed no {error.args[0]}") from error
+    if np.any(np.diff(ratios) >= 0) or ratios[-1] <= 0:
         raise MeasureError("the divider ratio does not fall with the code")
-    if abs(found["selected"] - ratios[NOMINAL_CODE]) > RATIO_AGREEMENT * ratios[NOMINAL_CODE]:
+    if abs(selected - ratios[NOMINAL_CODE]) > RATIO_AGREEMENT * ratios[NOMINAL_CODE]:
         raise MeasureError("VFB is not the tap that code 16 selects")
     return ratios
 
@@ -103,10 +107,13 @@ def corner_start(header):
     return {"mim_scale": f"{mim_scale:.5g}", "ldo_slope": f"{SELECTOR_SLOPE * BOLTZMANN_VOLT * temperature:.4g}"}
 
 
-def soft_minimum(reference_ldo, slope):
+def soft_minimum(reference_ldo, slope, reference=REFERENCE):
     """The LDO's reference, the lower of VREF_LDO and VREF through two
-    parallel gates of its input pair."""
-    return -slope * np.log(np.exp(-reference_ldo / slope) + np.exp(-REFERENCE / slope))
+    parallel gates of its input pair: -s ln(exp(-a/s) + exp(-b/s)), written
+    around the lower input so that a small slope cannot underflow."""
+    first, second = np.asarray(reference_ldo, dtype=float), np.asarray(reference, dtype=float)
+    lower = np.minimum(first, second)
+    return lower - slope * np.log1p(np.exp(-np.abs(first - second) / slope))
 
 
 def ldo_offset(found, load, slope):

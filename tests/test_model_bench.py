@@ -90,15 +90,15 @@ def test_pump_run_fails_without_supply_current():
 # LDO
 
 def test_soft_minimum_is_the_lower_input_less_s_ln2_where_they_meet():
-    assert model.soft_minimum(1.2, 1.2, 0.05) == pytest.approx(1.2 - 0.05 * math.log(2))
-    assert model.soft_minimum(0.8, 1.2, 0.05) == pytest.approx(0.8, abs=1e-4)
-    assert model.soft_minimum(1.6, 1.2, 0.05) == pytest.approx(model.soft_minimum(1.2, 1.6, 0.05))
+    assert model.soft_minimum(1.2, 0.05) == pytest.approx(1.2 - 0.05 * math.log(2))
+    assert model.soft_minimum(0.8, 0.05) == pytest.approx(0.8, abs=1e-4)
+    assert model.soft_minimum(1.6, 0.05, 1.2) == pytest.approx(model.soft_minimum(1.2, 0.05, 1.6))
 
 
 def test_selector_inverse_undoes_the_soft_minimum():
     level = model.selector_inverse(1.15, 0.052)
     assert level > 1.15
-    assert model.soft_minimum(level, 1.2, 0.052) == pytest.approx(1.15, abs=1e-12)
+    assert model.soft_minimum(level, 0.052) == pytest.approx(1.15, abs=1e-12)
     with pytest.raises(MeasureError):
         model.selector_inverse(1.2, 0.052)
 
@@ -107,7 +107,7 @@ LDO_LEVELS = [0.9, 0.95, 1.0, 1.05, 1.075, 1.1, 1.125, 1.15, 1.175, 1.2, 1.225, 
 
 
 def test_ldo_fit_recovers_gain_softness_and_offset():
-    outputs = 1.98 * model.soft_minimum(LDO_LEVELS, 1.2, 0.047) + 0.004
+    outputs = 1.98 * model.soft_minimum(LDO_LEVELS, 0.047) + 0.004
     fit = model.ldo_fit(LDO_LEVELS, outputs)
     assert fit["gain"] == pytest.approx(1.98, rel=1e-5)
     assert fit["softness"] == pytest.approx(0.047, rel=1e-4)
