@@ -470,9 +470,10 @@ Repairs after the review of the drawn core
 ------------------------------------------
 
 The drawn core and the benches were read again after the CI of 534bf55, and
-five faults were found (D1 to D5). Each repair below names the run that
-covers it. The single-bench runs were made on this machine while other
-runs shared it, so their CPU figures are comparable only within a row.
+five faults were found (D1 to D5); D6 was found later in the README. Each
+repair below names the run or reading that covers it. The single-bench runs
+were made on this machine while other runs shared it, so their CPU figures
+are comparable only within a row.
 
 .. list-table::
    :header-rows: 1
@@ -577,3 +578,10 @@ runs shared it, so their CPU figures are comparable only within a row.
      - ``make run`` (typical), ``signoff sim`` of ``ldo_loop`` at fast_hot,
        ``tests/test_plot_startup.py``, and ``ldo_loop.pm_trim_deg`` at
        every corner in CI
+   * - D6
+     - The README gave the LDO's phase margins without their condition:
+       VREF_LDO held, outer loop open.
+     - minor
+     - Both rows and the crossover paragraph state it; the closed-loop
+       margin is not given.
+     - ``README.md``, read against ``benches/ldo_loop_ac.sp``

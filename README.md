@@ -70,8 +70,8 @@ corner.
 | no_load_current | no_load.idd_ma | at most 1.2 mA | 0.795 |  |  | met |
 | power_down_current (stretch) | power_down.idd_ua | at most 1 uA |  |  | 0.826 | met |
 | bias_startup | bias_start.start_us | at most 1 us | 0.232 | 0.107 | 0.039 | met |
-| ldo_phase_margin_light | ldo_loop.pm_light_deg | at least 45 deg | 69.8 | 75.9 | 64.0 | met |
-| ldo_phase_margin_full | ldo_loop.pm_full_deg | at least 45 deg | 64.5 | 69.3 | 60.2 | met |
+| ldo_phase_margin_light | ldo_loop.pm_light_deg, VREF_LDO held | at least 45 deg | 69.8 | 75.9 | 64.0 | met |
+| ldo_phase_margin_full | ldo_loop.pm_full_deg, VREF_LDO held | at least 45 deg | 64.5 | 69.3 | 60.2 | met |
 | ldo_phase_margin_trim (own) | ldo_loop.pm_trim_deg | at least 45 deg | 68.7 | 70.2 | 67.0 | met |
 | outer_loop_overshoot | outer_step.overshoot_pct at 0 and 200 uA | at most 20 % | 0.76, 3.31 | 0.07, 0.20 | 3.62, 8.13 | met |
 | current_limit_phase_margin_short (own) | limit_loop.pm_short_deg | at least 45 deg | 79.1 | 85.5 | 72.2 | met |
@@ -141,7 +141,10 @@ load current from a meter in series with the load.
 The direct loop gain of the LDO crosses over at 10.1 and 14.9 MHz (light
 and full load) at typical, with 15.8 and 12.2 dB of gain margin; the least
 gain margin is 10.3 dB, in TEST at slow_cold. The closed-loop estimate,
-printed beside it, agrees within 1.8 deg at every corner.
+printed beside it, agrees within 1.8 deg at every corner. These margins are
+of the LDO alone, with VREF_LDO held by an ideal source so that the outer
+loop is open. With the outer loop closed the light-load margin is lower,
+and it is not given here.
 
 The stress bench names the device with the least margin. At fast_hot it is
 the pump MIM xpump.x3 (extracted name) at 5.80 V in the DC point of trim
